@@ -1,0 +1,64 @@
+# leeward-prims build: layouts, schematics and bench decks into build/, then
+# the sign-off run.
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must hold sky130A)
+endif
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+JOBS ?= $(shell nproc)
+
+GENERATORS := $(wildcard prims/*.tcl)
+BENCHES := $(patsubst xschem/tb_%.sch,build/benches/%.spice,$(wildcard xschem/tb_*.sch))
+
+.PHONY: all views layout schematics benches rings signoff test unit clean
+
+all: views rings signoff
+
+views: layout schematics benches
+
+# layouts
+layout: build/gds/.done
+build/gds/.done: $(GENERATORS)
+	@mkdir -p build/gds
+	OUT=build/gds $(MAGIC) prims/build_layout.tcl </dev/null >build/layout.log 2>&1 \
+	    || { grep -E '^(error|  )' build/layout.log; exit 1; }
+	@grep -E '^wrote' build/layout.log
+	@touch $@
+
+# schematics, written from the variant table alone
+schematics: build/spice/.done
+build/spice/.done: $(GENERATORS)
+	tclsh prims/write_spice.tcl build/spice
+	@touch $@
+
+# bench decks, written by xschem from the testbench schematics
+benches: $(BENCHES)
+build/benches/%.spice: xschem/tb_%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/benches build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	    -o build/xschem $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@test -s build/xschem/tb_$*.spice || { cat build/xschem/$*.log; exit 1; }
+	cp build/xschem/tb_$*.spice $@
+
+# lone guard rings have no device for LVS; their connectivity is checked here
+rings: layout
+	$(MAGIC) checks/run_ring_net.tcl </dev/null >build/rings.log 2>&1; \
+	    status=$$?; grep -E 'ring_net' build/rings.log; exit $$status
+
+signoff: views
+	signoff run signoff/prims.toml -j $(JOBS)
+
+# own tests first, then the whole build and sign-off
+unit:
+	tclsh tests/all.tcl
+
+test:
+	@status=0; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory all || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

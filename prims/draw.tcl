@@ -1,0 +1,247 @@
+# Shared drawing helpers for the primitives: rectangles in microns, finger
+# rows, contacts, vias, tracks and pins.
+
+namespace eval prims {
+    # Magic internal units per micron (sky130A grid is 5 nm)
+    variable scale 200
+
+    # row transform: global y = origin + flip * local y
+    variable row_origin 0.0
+    variable row_flip 1
+
+    # sky130 rule values in um
+    variable rule [dict create \
+        contact 0.17 \
+        diff_surround 0.06 \
+        sd_width 0.29 \
+        gate_endcap 0.13 \
+        gate_to_polycont 0.32 \
+        poly_surround 0.08 \
+        li_extension 0.08 \
+        stripe 0.26 \
+        via 0.15 \
+        track 0.30 \
+        track_pitch 0.60 \
+        spine 0.40 \
+        spine_pitch 0.80 \
+        well_enclosure 0.18 \
+        min_l 0.35 \
+        min_w 0.42 \
+        min_ring 0.29 \
+    ]
+
+    # device name -> Magic layers
+    variable devices [dict create \
+        nfet_01v8_lvt {gate nfetlvt diff ndiff contact ndc polarity n min_l 0.35} \
+        pfet_01v8_lvt {gate pfetlvt diff pdiff contact pdc polarity p min_l 0.35} \
+    ]
+}
+
+proc prims::rule {name} {
+    variable rule
+    return [dict get $rule $name]
+}
+
+proc prims::grid {value} {
+    variable scale
+    return [expr {int(round($value * $scale))}]
+}
+
+# Paint in global microns
+proc prims::rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    paint $layer
+}
+
+# Paint in row-local microns
+proc prims::rrect {layer x0 y0 x1 y1} {
+    variable row_origin
+    variable row_flip
+    rect $layer $x0 [expr {$row_origin + $row_flip * $y0}] \
+        $x1 [expr {$row_origin + $row_flip * $y1}]
+}
+
+proc prims::to_global {y} {
+    variable row_origin
+    variable row_flip
+    return [expr {$row_origin + $row_flip * $y}]
+}
+
+proc prims::set_row {origin flip} {
+    variable row_origin $origin
+    variable row_flip $flip
+}
+
+proc prims::pin {name layer x0 y0 x1 y1} {
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    label $name c $layer
+    port make
+}
+
+proc prims::new_cell {name} {
+    load $name -silent
+    select top cell
+    units internal
+    drc off
+}
+
+# Parameter checks shared by the primitives
+
+proc prims::fail {primitive parameter message} {
+    return -code error -errorcode [list PRIMS $primitive $parameter] \
+        "$primitive: parameter '$parameter' $message"
+}
+
+proc prims::require_keys {primitive parameters keys} {
+    foreach key $keys {
+        if {![dict exists $parameters $key]} {
+            fail $primitive $key "is missing"
+        }
+    }
+    foreach key [dict keys $parameters] {
+        if {$key ni $keys} {
+            fail $primitive $key "is not a parameter of $primitive"
+        }
+    }
+}
+
+proc prims::require_number {primitive parameters key minimum {unit um}} {
+    set value [dict get $parameters $key]
+    if {![string is double -strict $value]} {
+        fail $primitive $key "must be a number, got '$value'"
+    }
+    if {$value < $minimum - 1e-9} {
+        fail $primitive $key "= $value is below the minimum of $minimum $unit"
+    }
+    if {abs($value * 200 - round($value * 200)) > 1e-6} {
+        fail $primitive $key "= $value is off the 0.005 um grid"
+    }
+    return $value
+}
+
+proc prims::require_count {primitive parameters key minimum} {
+    set value [dict get $parameters $key]
+    if {![string is integer -strict $value]} {
+        fail $primitive $key "must be a whole number, got '$value'"
+    }
+    if {$value < $minimum} {
+        fail $primitive $key "= $value is below the minimum of $minimum"
+    }
+    return $value
+}
+
+proc prims::require_device {primitive parameters key allowed} {
+    variable devices
+    set value [dict get $parameters $key]
+    if {$value ni $allowed} {
+        fail $primitive $key "= '$value' is not one of: [join $allowed {, }]"
+    }
+    return [dict get $devices $value]
+}
+
+proc prims::require_name {primitive parameters key} {
+    set value [dict get $parameters $key]
+    if {![regexp {^[a-z][a-z0-9_]*$} $value]} {
+        fail $primitive $key "= '$value' is not a net name"
+    }
+    return $value
+}
+
+# Finger rows
+#
+# A row is a list of gates, each owned by a device name or "dummy", and a list
+# of nets for the source and drain regions between and around them (one more
+# than the gates). Local x runs from 0 at the left diffusion edge, local y from
+# 0 at the lower diffusion edge to w at the upper one.
+
+proc prims::row_length {gates l} {
+    set n [llength $gates]
+    return [expr {($n + 1) * [rule sd_width] + $n * $l}]
+}
+
+proc prims::region_center {index l} {
+    set sd [rule sd_width]
+    return [expr {$index * ($sd + $l) + $sd / 2.0}]
+}
+
+proc prims::gate_left {index l} {
+    set sd [rule sd_width]
+    return [expr {$index * ($sd + $l) + $sd}]
+}
+
+proc prims::draw_row {device w l gates} {
+    set sd [rule sd_width]
+    set half [expr {[rule contact] / 2.0}]
+    set surround [rule diff_surround]
+    set li_ext [rule li_extension]
+    set endcap [rule gate_endcap]
+    set length [row_length $gates $l]
+
+    # diffusion, gates and endcaps
+    rrect [dict get $device diff] 0 0 $length $w
+    for {set i 0} {$i < [llength $gates]} {incr i} {
+        set x0 [gate_left $i $l]
+        set x1 [expr {$x0 + $l}]
+        rrect [dict get $device gate] $x0 0 $x1 $w
+        rrect poly $x0 [expr {-$endcap}] $x1 0
+        rrect poly $x0 $w $x1 [expr {$w + $endcap}]
+    }
+
+    # source and drain contacts with li and mcon
+    for {set i 0} {$i <= [llength $gates]} {incr i} {
+        set xc [region_center $i $l]
+        rrect [dict get $device contact] [expr {$xc - $half}] $surround \
+            [expr {$xc + $half}] [expr {$w - $surround}]
+        rrect li [expr {$xc - $half}] [expr {$surround - $li_ext}] \
+            [expr {$xc + $half}] [expr {$w - $surround + $li_ext}]
+        rrect mcon [expr {$xc - $half}] $surround \
+            [expr {$xc + $half}] [expr {$w - $surround}]
+    }
+    return $length
+}
+
+# Poly strap over a run of gates with one contact at x, centred at local y
+proc prims::gate_strap {l first last x y} {
+    set half [expr {[rule contact] / 2.0}]
+    set strap [expr {$half + [rule poly_surround]}]
+    set x0 [gate_left $first $l]
+    set x1 [expr {[gate_left $last $l] + $l}]
+    rrect poly $x0 [expr {$y - $strap}] $x1 [expr {$y + $strap}]
+    rrect pc [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+    rrect li [expr {$x - $half - [rule li_extension]}] [expr {$y - $half}] \
+        [expr {$x + $half + [rule li_extension]}] [expr {$y + $half}]
+}
+
+# Extend gate poly from the diffusion edge to a strap at local y
+proc prims::gate_extend {l index y} {
+    set x0 [gate_left $index $l]
+    rrect poly $x0 0 [expr {$x0 + $l}] $y
+}
+
+# Metal1 stripe from local y0 to y1 at x, with an mcon at y0 when asked
+proc prims::stripe {x y0 y1} {
+    set half [expr {[rule stripe] / 2.0}]
+    rrect metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
+proc prims::mcon_at {x y} {
+    set half [expr {[rule contact] / 2.0}]
+    rrect mcon [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Magic draws via1 at its metal enclosure, 0.26 um for a single cut
+proc prims::via1_at {x y} {
+    set half 0.13
+    rrect via1 [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Metal2 track centred at local y from x0 to x1
+proc prims::track {y x0 x1} {
+    set half [expr {[rule track] / 2.0}]
+    rrect metal2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}

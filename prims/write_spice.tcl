@@ -1,0 +1,72 @@
+#!/usr/bin/env tclsh
+# Schematic writer: one SPICE subcircuit a variant, from the variant table
+# alone. It never reads a layout, so LVS compares two views written apart.
+#
+# usage: tclsh prims/write_spice.tcl OUTDIR [CELL ...]
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here guard_ring.tcl]
+source [file join $here diffpair.tcl]
+
+namespace eval spice {}
+
+proc device_line {name drain gate source bulk model w l} {
+    return [format "X%s %s %s %s %s sky130_fd_pr__%s W=%s L=%s" \
+        $name $drain $gate $source $bulk $model $w $l]
+}
+
+proc spice::guard_ring {cell parameters} {
+    guard_ring::check $parameters
+    return [list ".subckt $cell b" ".ends"]
+}
+
+# Each device has its fingers; every row has its dummies at both ends, with
+# drain and source on the pair's source and the gate on the bulk.
+proc spice::diffpair {cell parameters} {
+    set parameters [diffpair::check $parameters]
+    dict with parameters {}
+    set lines [list ".subckt $cell da db ga gb s $bulk"]
+    foreach side {a b} {
+        for {set i 1} {$i <= $fingers} {incr i} {
+            lappend lines [device_line "M[string toupper $side]$i" d$side g$side s $bulk $device $w $l]
+        }
+    }
+    set count [expr {2 * $dummies * [llength $pattern]}]
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend lines [device_line MD$i s $bulk s $bulk $device $w $l]
+    }
+    lappend lines ".ends"
+    return $lines
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 1} {
+        puts stderr "usage: tclsh prims/write_spice.tcl OUTDIR \[CELL ...\]"
+        exit 2
+    }
+    set out [lindex $argv 0]
+    set wanted [lrange $argv 1 end]
+    file mkdir $out
+
+    set variants {}
+    proc variant {cell primitive parameters} {
+        lappend ::variants [list $cell $primitive $parameters]
+    }
+    source [file join $here variants.tcl]
+
+    set failed 0
+    foreach entry $variants {
+        lassign $entry cell primitive parameters
+        if {[llength $wanted] && $cell ni $wanted} continue
+        if {[catch {spice::$primitive $cell $parameters} lines]} {
+            puts stderr "error: $cell: $lines"
+            set failed 1
+            continue
+        }
+        set file [open [file join $out $cell.spice] w]
+        puts $file "* $cell: written by prims/write_spice.tcl from prims/variants.tcl"
+        puts $file [join $lines \n]
+        close $file
+    }
+    exit $failed
+}

@@ -1,0 +1,56 @@
+# leeward-prims
+
+leeward-prims is a SKY130 layout primitive library for low-voltage analog
+blocks. Each primitive is a Magic Tcl generator that draws its devices from
+layers, with its own guard ring as its only well or substrate tie, so every
+cell is DRC and LVS clean on its own. A variant table names the shipped cells,
+and a separate schematic writer turns the same table into SPICE without
+reading any layout, so LVS compares two views written apart.
+
+The library is proved on the chopped symmetrical OTA of "An ASIC for the
+Measurement of Low Frequency Noise in MOS Transistors" and then on a
+first-order sigma-delta modulator. Devices are nfet_01v8_lvt and
+pfet_01v8_lvt (L of at least 0.35 um) and nfet_03v3_nvt for bias, at 1.2 V
+nominal, with every binding row held from 1.1 to 1.5 V and -40 to 125 C.
+
+## Primitives
+
+| Primitive | File | Drawn now |
+|---|---|---|
+| guard ring | `prims/guard_ring.tcl` | p+ ring in the substrate, n+ ring in an n-well |
+| common-centroid pair | `prims/diffpair.tcl` | ABBA rows, or ABBA over BAAB, with dummies at both ends of every row |
+| shared helpers | `prims/draw.tcl` | finger rows, contacts, vias, tracks and pins |
+
+The variants are listed in `prims/variants.tcl`. An illegal parameter (an L
+below 0.35 um, a W below 0.42 um, a finger count that cannot form the
+pattern) stops the generator with an error that names the parameter, before
+anything is drawn.
+
+## Tools
+
+The build needs Magic, Netgen, xschem, ngspice, KLayout, tclsh with tcllib,
+GNU make and the sky130A kit under `$PDK_ROOT`. Sign-off needs `signoff`,
+the project's sign-off command, which runs DRC, LVS, extraction and the
+benches on the extracted netlists. Only its last line `SIGNOFF PASS` means
+signed off. `SIGNOFF OPEN` means that every failing item is listed in
+`signoff/pending`, which also lists every part of the specification that is
+not built yet.
+
+## Use
+
+    make         # build every layout, netlist and bench deck into build/, then run signoff
+    make test    # run our own tests, then the whole build and signoff; fails when anything fails
+
+`make JOBS=N` sets the cores that signoff uses (the default is all of them).
+Nothing under `build/` is committed.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `prims/` | generators, drawing helpers, the variant table and the schematic writer |
+| `xschem/` | symbols, testbench schematics and the xschemrc that loads the kit's |
+| `checks/` | our own checks (`ring_net.tcl` checks a lone guard ring's net) |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `tests/` | tcltest files, `cases/` for inputs we write, `fixtures/` for files from elsewhere |
+| `doc/` | the design review table and short reports |
