@@ -50,8 +50,9 @@ rings: layout
 signoff: views
 	signoff run signoff/prims.toml -j $(JOBS)
 
-# own tests first, then the whole build and sign-off
-unit:
+# own tests first, then the whole build and sign-off; the bench tests need
+# the decks and schematics in build/
+unit: views
 	tclsh tests/all.tcl
 
 test:
