@@ -3,11 +3,14 @@
 # listed miss whose test passes does.
 
 set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
+set pending [file join [file dirname $here] signoff pending]
+if {[llength $argv] == 2} {
+    lassign $argv here pending
+}
 
 # listed misses
 set misses {}
-set file [open [file join $root signoff pending]]
+set file [open $pending]
 foreach line [split [read $file] \n] {
     if {[regexp {^miss:(\S+)\s+(.*)$} $line -> name reason]} {
         dict set misses $name $reason
