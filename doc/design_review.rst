@@ -1,0 +1,468 @@
+Design review
+=============
+
+The library is proved on one block, the chopped symmetrical OTA of "An ASIC
+for the Measurement of Low Frequency Noise in MOS Transistors" (section II,
+Fig. 3 with the switch matrix of Fig. 4 for one pair). A PMOS input pair feeds
+two NMOS diode loads, each load drives a 1:4 copy, and a PMOS 1:1 mirror turns
+one copy around so that the output carries four times the difference of the
+branch currents. Both output branches are cascoded. The pair drains are swapped
+between phase 1 and phase 2, the pair is off in phase 3, and the output current
+is steered to ``out1``, ``out2`` and ``vref`` in the three phases of a 1 kHz
+cycle. Every binding row must hold from 1.1 to 1.5 V and from -40 to 125 C.
+
+At present only the ``guard_ring`` and ``diffpair`` primitives are being drawn,
+with DRC and LVS run by ``signoff``. The OTA, its benches, the planted faults
+and the guard-ring rule check do not exist yet. A test that is not built is
+named below together with its row in ``signoff/pending``, and it covers nothing
+until it runs.
+
+First review
+------------
+
+The design review of the plan found ten problems. Each was fixed in the plan
+or kept with a written reason, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - DR1
+     - No fixed input common mode works at 1.1 V. The pair needs 0.74 to
+       0.75 V of VSG at 1 uA at sf, -40 C and only 0.15 to 0.16 V at fs,
+       125 C. The tail saturates only with the inputs at or below about 0.32 V
+       at the first crossing, and the pair only at or above 0.43 V at the
+       second (0.53 V with its bulk on its source). With the inputs at 0.3 V,
+       Gm at fs, 125 C fell from 14.6 to 6.2 uS and the UGF to 1.97 MHz.
+     - serious
+     - The block makes its own ``vcm`` from a replica of one input device and
+       the tail, at least 50 mV inside the window of every crossing. The
+       pair's n-well stays on ``vdd``. If the PMOS pair cannot reach this, the
+       paper's NMOS-DUT circuit is used instead.
+     - A ``vcm`` study bench at the four worst crossings at 1.1 V printing pair
+       and tail VDS minus VDSsat, and the gain and UGF rows at all 45
+       crossings. Not built yet, listed in ``signoff/pending`` as
+       ``unbuilt:chopper_ota``.
+   * - DR2
+     - The output balances near VDD - VSG4, which moves a long way, and a
+       PMOS-only output switch opens there. With M4 at W/L 20 the balance is
+       0.33 V at sf, -40 C, where a 4/0.35 PMOS switch measured 1.66 GOhm (a
+       48 Hz pole with 2 pF) and a transmission gate 2 kOhm. At W/L 2 the
+       balance falls to 0.15 V.
+     - serious
+     - Every signal-path switch is a transmission gate. M4 is sized so that
+       VSG4 is at least 0.27 V at fs, 125 C and the balance stays 50 mV above
+       the NMOS stack at sf, -40 C. Case 2 of the second review gives the M4
+       numbers.
+     - ``ac.vout_dc``, the gain and the switch margins at sf and fs, -40 and
+       125 C, 1.1 and 1.5 V. Not built yet, listed as ``unbuilt:chopper_ota``.
+   * - DR3
+     - The pair drains float in phase 3. In a small tt deck with the pair off
+       and its drain switches open, the 5 nA injection drove the M1a drain to
+       -191 V (the gmin limit) and returned 0.5 pC to branch A at phase 1. With
+       realistic node capacitance that is a step of 36 to 73 mV on ``out1``
+       every cycle.
+     - serious
+     - S3a and S3b keep Ia and Ib flowing in phase 3 and hold each drain on
+       its load. No node floats in any phase.
+     - The chopping benches print the lowest and highest voltage of the pair
+       drains and of the M2c drain, which must stay within -0.3 V and
+       VDD + 0.3 V. A1 is compared with the recomputed 12.6 mV, and one run
+       with gmin ten times larger must move A1 by less than 1 %. Not built
+       yet, listed as ``unbuilt:chopper_ota``.
+   * - DR4
+     - The primitives as first listed cannot draw the OTA. The ``mirror`` units
+       share gate and source, so there is no cascode row, and ``chopper`` drew
+       only cross-coupled pairs, so there is no steering to three outputs, no
+       pull-up and no single switch. Without cascodes the first run gave 46 to
+       48 dB.
+     - serious
+     - ``mirror`` gets an optional cascode row (natives at L of 0.5 to 0.9 um,
+       or pfet_01v8_lvt) with its own drains, and a no-diode mode. ``chopper``
+       gets cross, steer and single modes with transmission gates.
+     - LVS of every new variant on its own, and a check that the OTA's layout
+       script places only library variants. Not built yet, listed as
+       ``unbuilt:mirror``, ``unbuilt:chopper`` and ``unbuilt:chopper_ota``.
+       The DRC and LVS runs of ``guard_ring`` and ``diffpair`` do not touch
+       this case.
+   * - DR5
+     - A mis-size of both 1:4 copies passes the gain row, and LVS too when one
+       variant table feeds both views. With {1 3} in the table the gain stays
+       where it was (B gm1 Rout, with Rout proportional to 1/B), the UGF falls
+       only 25 % (4.1 to 3.1 MHz in the first run), and layout and schematic
+       agree.
+     - serious
+     - The block schematic is drawn in xschem from the kit's device symbols
+       with its own sizes, so block LVS compares two independent sources. A
+       copy-ratio row (3.9 to 4.1) is added. The even mis-size stays a listed
+       miss of the gain row.
+     - A fault with the table patched to {1 3}, which must fail ``lvs`` and the
+       copy-ratio row. Not built yet, listed as ``unbuilt:fault_extra_cases``.
+   * - DR6
+     - Whether a shorted switch is caught depends on which one. In an
+       ideal-switch model of the rejection bench the nominal figure is 88 dB.
+       A shorted ``out1`` switch gives 18.9 dB and is caught. A shorted drain
+       switch S1a gives 82 dB and a shorted ``vref`` switch 93 dB, and neither
+       is caught (the second is a ratio of two numbers near zero).
+     - moderate
+     - The planted fault shorts the ``out1`` switch. The S1a and ``vref``
+       shorts are written as faults too and listed as misses if they escape.
+       The bench fails when A1 is below 1 mV.
+     - Fault runs of ``spec:rejection`` for all three shorts, with their
+       figures recorded. Not built yet, listed as
+       ``unbuilt:fault_shorted_switch`` and ``unbuilt:fault_extra_cases``.
+   * - DR7
+     - The 9 mV offset budget does not close together with 50 degrees of phase
+       margin if the loads sit in weak inversion. The loads and copies alone
+       give 9.7 mV (3 sigma) with the first run's 5.8 um2 loads. Weak-inversion
+       loads large enough for 2.2 mV sigma need about 30 um2 a unit, which puts
+       0.59 pF on the diode node and a 5.5 MHz pole against a 4.5 MHz UGF
+       (about 36 to 41 degrees).
+     - serious
+     - The loads work in strong inversion (gm ratio about 0.5, about 4 um2 a
+       unit), each pair device is at least 70 um2, and the sqrt(2) of a pair's
+       difference is written into the budget.
+     - The offset row with a Pelgrom table of each device's share beside it,
+       and the phase margin printed at every corner. Not built yet, listed as
+       ``unbuilt:chopper_ota``.
+   * - DR8
+     - The noise stretch target is below the thermal floor at the budgeted
+       current. With a 2 uA tail gm1 is 16.2 uS at tt, which gives about
+       60 nV/rtHz at 27 C and 79 nV/rtHz at 125 C before any 1/f noise.
+     - moderate
+     - No fix. The target gates nothing, so it stays, and the plan states the
+       expected figure and that reaching the target needs more tail current.
+     - ``.noise`` at every corner. Not built yet, listed as
+       ``unbuilt:chopper_ota``.
+   * - DR9
+     - The rejection bench's window and expected amplitude. The mirror
+       injection leaves about 6.6 mV at 750 Hz, so a window that is not a
+       whole number of 4 ms periods leaks it into A2. The DUT amplitude at
+       250 Hz is about 12.6 mV rather than 13.3 mV because of the RC pole.
+     - moderate
+     - The Fourier window spans whole injection periods, and the recomputed
+       expectation includes the RC response.
+     - The short form prints A1, A2 and the recomputed value, and the
+       project's tests compare one point with that value. Not built yet,
+       listed as ``unbuilt:chopper_ota`` and ``unbuilt:paper_reproduction``.
+       The ideal RC of ``chop_offset_range.sp`` (second review, case 1) gives
+       12.60 mV, which checks the expected value but not the bench.
+   * - DR10
+     - CI time is not measured yet. The lock implies about 360 ngspice runs
+       (45 ac, 45 op, 5 noise, 180 offset, 20 rejection) and about 65 more
+       under faults. At about 4 s of model loading each that is 24
+       CPU-minutes, and the 60 rejection transients have not been timed.
+     - moderate
+     - ``signoff run -j`` with the core count. The first OTA issue times one
+       rejection transient and the whole run on 2 cores.
+     - CI wall time recorded in the closing note of every issue that adds
+       runs. Nothing has been timed yet, because no OTA bench exists (listed
+       as ``unbuilt:chopper_ota``).
+
+Second review
+-------------
+
+A second review of the plan raised three more cases. For each one we ran the
+shortest ngspice deck that shows it, using single devices or an ideal RC. The
+decks are in ``benches/studies/`` and are not signed-off blocks, so ideal
+elements are used freely. Every device size in them is a study size. None of
+them is a size of the OTA, which is not designed yet.
+
+Running the studies
+~~~~~~~~~~~~~~~~~~~
+
+Each deck runs from the repository root with ``PDK_ROOT`` pointing at the kit,
+for example::
+
+   ngspice -b benches/studies/m4_headroom.sp
+
+No ``.spiceinit`` or wrapper is needed, because ngspice 45 expands
+``$PDK_ROOT`` from the environment both in a ``.lib`` line and in the control
+language. A netlist ``.lib`` line can name only one section, so the two decks
+that visit several corners build a small circuit for each corner with
+``circbyline`` and load the section from the control block. Note that
+``circbyline`` lowercases its line, so the model path is passed in quotes to
+keep ``sky130A`` intact. Every deck sets ``num_threads=1`` before its first
+analysis (ngspice reads it at circuit setup) and a fixed ``rndseed``, although
+none of them draws random numbers.
+
+The runs below used ngspice 45 and the open_pdks 1.0.493 kit, with one thread
+each. ``chop_offset_range.sp`` takes under a second, and the other two take
+about 90 to 120 s each, most of it in loading the five lib sections.
+
+Case 1: offset drives the chopped outputs out of range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Take a die at the 9 mV offset budget with the lowest budgeted UGF, 3 MHz into
+2 pF, so Gm is 37.7 uS and the offset current is 0.34 uA. Each output receives
+it one phase in three, into R = 1 MOhm and C = 220 pF to ``vref``, and an
+offset caused by the pair moves the two outputs in opposite directions. The
+budgeted output range is only 50 mV either side of the balance level. The case
+says the outputs leave that range, that the NMOS stack of the low output
+collapses at sf, -40 C, 1.1 V, and that the mirror tone then no longer
+cancels. The rejection row uses matched devices and cannot see this.
+
+``chop_offset_range.sp`` drives an ideal RC with the offset current in phase 1
+and its negative in phase 2 of three equal phases at 1 kHz, with ``vref`` at
+ground. It runs the plan's load and a scaled load with R = 100 kOhm and
+C = 2.2 nF (the same pole). It also feeds both loads with the demodulated DUT
+injection, four times a 5 nA peak for 1 MOhm and four times 50 nA for
+100 kOhm, and reads the 250 Hz amplitude of ``out1`` - ``out2``. All levels are
+read over the last 4 ms of a 20 ms transient.
+
+Run: ``ngspice -b benches/studies/chop_offset_range.sp`` at commit COMMIT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Printed figure (from ``vref``)
+     - 1 MOhm, 220 pF
+     - 100 kOhm, 2.2 nF
+   * - highest ``out1`` (mV)
+     - 267.5
+     - 26.7
+   * - lowest ``out1`` (mV)
+     - 12.9
+     - 1.3
+   * - mean ``out1`` (mV)
+     - 113.1
+     - 11.3
+   * - lowest ``out2`` (mV)
+     - -267.3
+     - -26.7
+   * - DUT amplitude of ``out1`` - ``out2`` at 250 Hz (mV)
+     - 12.60
+     - 12.60
+   * - highest ``out1`` with offset and DUT injection together (mV)
+     - not printed
+     - 41.4
+
+The run also printed ``gm_us = 3.769911e+01`` and
+``offset_current_ua = 3.392920e-01``.
+
+The case holds for the plan. With the plan's load, such a die moves each
+output up to 267 mV from ``vref``, more than five times the budgeted range.
+The balance level at sf, -40 C, 1.1 V is 0.29 to 0.34 V for the M4 study sizes
+of case 3, so the low output would reach 0.02 to 0.07 V. The collapse of the
+NMOS stack and the loss of mirror-tone cancellation were not simulated,
+because both need the OTA. With the scaled load the same die stays within
+26.7 mV, or 41.4 mV together with the DUT injection, and the DUT amplitude is
+unchanged at 12.60 mV.
+
+Verdict: not built yet. The OTA must follow this rule. The rejection bench
+loads each output with 100 kOhm and 2.2 nF to ``vref`` and injects 50 nA
+across M1a and 200 nA across M2c, and the figure stays per unit current. A
+project rejection row runs fixed-seed mismatch samples and fails when either
+output leaves the balance level plus or minus 50 mV. The long form keeps the
+paper's 1 MOhm and 2.2 nF ("An ASIC for the Measurement of Low Frequency Noise
+in MOS Transistors", section III), because it runs matched devices at the
+typical corner only. The pending row is ``chopper_ota:rejection_mismatch``.
+
+Case 2: no size of M4 meets both headroom conditions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan sizes M4 so that VSG4 is at least 0.27 V at fs, 125 C and the balance
+level (VDD - VSG4) stays 50 mV above the NMOS stack at the slow, cold crossing.
+The case says that raising VSG4 to 0.27 V at fs, 125 C raises it to about
+1.02 V at sf, -40 C, which leaves a balance near 0.08 V at 1.1 V, so no size
+works and the M4 gates need a loop of their own.
+
+``m4_headroom.sp`` sweeps VSG of one diode-connected pfet_01v8_lvt finger,
+1 um wide, at L of 0.35, 0.5, 1, 2 and 4 um. It finds the current per finger
+that gives exactly 0.27 V at fs, 125 C and reads VSG4 at the same current per
+finger at every corner at -40 and 125 C. Because fingers in parallel copy one
+finger exactly, the result holds for any total width, and the deck prints the
+width that carries 4 uA and 8 uA of M4 current (four times a branch current of
+1 to 2 uA, which is half of a 2 to 4 uA tail). It prints
+``vsg4[corner,temperature,L]``, and the ``balance`` line that ``meas`` prints
+before each of them is the balance level, 1.1 V - VSG4.
+
+Run: ``ngspice -b benches/studies/m4_headroom.sp`` at commit COMMIT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 17 17 17 17 18
+
+   * - L (um)
+     - width at 4 uA (um)
+     - width at 8 uA (um)
+     - VSG4 at fs, 125 C (V)
+     - VSG4 at sf, -40 C (V)
+     - balance at sf, -40 C, 1.1 V (V)
+   * - 0.35
+     - 1.03
+     - 2.05
+     - 0.270
+     - 0.762
+     - 0.338
+   * - 0.5
+     - 2.09
+     - 4.17
+     - 0.270
+     - 0.787
+     - 0.313
+   * - 1
+     - 5.78
+     - 11.6
+     - 0.270
+     - 0.811
+     - 0.289
+   * - 2
+     - 15.0
+     - 30.1
+     - 0.270
+     - 0.814
+     - 0.286
+   * - 4
+     - 32.1
+     - 64.3
+     - 0.270
+     - 0.809
+     - 0.291
+
+The same run gives VSG4 at every corner for these sizes. Each cell is the range
+over the five lengths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - VSG4 at -40 C (V)
+     - VSG4 at 125 C (V)
+   * - tt
+     - 0.615 to 0.674
+     - 0.388 to 0.409
+   * - ss
+     - 0.717 to 0.762
+     - 0.487 to 0.497
+   * - ff
+     - 0.514 to 0.587
+     - 0.297 to 0.322
+   * - sf
+     - 0.762 to 0.814
+     - 0.525 to 0.547
+   * - fs
+     - 0.470 to 0.533
+     - 0.270 (set)
+
+At the same size and current, sf gives the largest VSG4 at both temperatures,
+larger than ss, and fs gives the smallest. So sf is the slow-PMOS corner of
+these models, and fs the fast-PMOS one. The kit's sf parameter file agrees, as
+it shifts the pfet_01v8_lvt threshold by -0.149 V, which raises its magnitude.
+
+The case is wrong as stated. An M4 sized for exactly 0.27 V at fs, 125 C needs
+0.76 to 0.81 V at sf, -40 C, not about 1.02 V, so the balance at 1.1 V is 0.29
+to 0.34 V rather than 0.08 V. The shortest length gives the most headroom. For
+one size VSG4 spans 0.49 to 0.54 V over the crossings, so the plan's "0.2 to
+0.95 V for a fixed size" overstates the spread. After the 50 mV margin, 0.24 to
+0.29 V remains for M2d and its native cascode. Whether both saturate there with
+50 dB of gain at both crossings was not simulated, because the OTA is not
+designed. That check is the plan's existing rule for M4 and is carried by the
+DR2 benches (``ac.vout_dc`` and the gain at sf and fs, 1.1 V), not built yet.
+The pending row ``chopper_ota:output_headroom`` keeps it open until the output
+stack is simulated at that crossing. No loop on the M4 gates is added.
+
+Case 3: vref has no defined level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``vref`` is an input that sets the DC level of ``out1`` and ``out2`` while
+chopping, and the block is budgeted to work only within 50 mV of its balance
+level. The case says that the balance level moves by about 0.5 V over the
+crossings at 1.1 V (about 0.33 V at sf, -40 C and 0.83 V at fs, 125 C), so no
+fixed level or fraction of the supply suits every crossing, and no port
+provides the balance level.
+
+``vref_level.sp`` biases three diode-connected M4 study sizes at 4 uA and
+records the balance level VDD - VSG4 at every corner, at -40, 27 and 125 C and
+at 1.1 and 1.5 V (30 crossings). All three sizes give VSG4 of 0.273 to 0.274 V
+at fs, 125 C. The deck prints ``balance[corner,temperature,supply,size]`` for
+every crossing. It then finds the fixed ``vref`` and the fraction of VDD that
+come closest to the balance level over all 30 crossings, and prints the worst
+miss of each.
+
+Run: ``ngspice -b benches/studies/vref_level.sp`` at commit COMMIT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - M4 study size, W/L (um)
+     - lowest balance at 1.1 V (V)
+     - highest balance at 1.1 V (V)
+     - spread at 1.1 V (mV)
+     - best fixed ``vref`` (V)
+     - its worst miss (mV)
+     - best fraction of VDD
+     - its worst miss (mV)
+   * - 1/0.35
+     - 0.336
+     - 0.826
+     - 490
+     - 0.781
+     - 445
+     - 0.601
+     - 325
+   * - 10/1
+     - 0.287
+     - 0.827
+     - 540
+     - 0.757
+     - 470
+     - 0.583
+     - 354
+   * - 45/4
+     - 0.289
+     - 0.827
+     - 538
+     - 0.758
+     - 469
+     - 0.583
+     - 352
+
+In every case the lowest level is at sf, -40 C and the highest at fs, 125 C.
+The case holds for the plan. Even at 1.1 V alone a fixed level misses some
+crossing by half the spread, 245 to 270 mV, and a fraction of VDD misses by
+325 to 354 mV over the full supply range. Both are several times the 50 mV
+budget.
+
+Verdict: not built yet. The OTA must follow this rule. ``vref`` becomes an
+output of the block, made by a replica of the diode side of the output mirror,
+so that it follows the balance level over process, temperature and supply. The
+port table, the output range, the output switches and every chopping bench use
+that level, and no bench sets a ``vref`` of its own. The pending row is
+``chopper_ota:vref_replica``.
+
+Summary of the second review
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 46 30
+
+   * - Case
+     - Verdict
+     - Rule for the OTA
+     - Carried by
+   * - 1
+     - not built yet
+     - Rejection bench with 100 kOhm and 2.2 nF per output and injections of
+       50 nA and 200 nA. Rejection row with fixed-seed mismatch samples that
+       also checks each output stays within 50 mV of the balance level.
+     - ``chopper_ota:rejection_mismatch``
+   * - 2
+     - wrong
+     - None added. The plan's M4 rule stands, with 0.29 to 0.34 V of balance
+       at sf, -40 C, 1.1 V for an M4 at 0.27 V at fs, 125 C.
+     - ``chopper_ota:output_headroom`` and the DR2 benches
+   * - 3
+     - not built yet
+     - ``vref`` is an output made by a replica of the output mirror's diode
+       side and is used by every chopping bench.
+     - ``chopper_ota:vref_replica``
