@@ -215,7 +215,7 @@ injection, four times a 5 nA peak for 1 MOhm and four times 50 nA for
 100 kOhm, and reads the 250 Hz amplitude of ``out1`` - ``out2``. All levels are
 read over the last 4 ms of a 20 ms transient.
 
-Run: ``ngspice -b benches/studies/chop_offset_range.sp`` at commit COMMIT.
+Run: ``ngspice -b benches/studies/chop_offset_range.sp`` at commit e1018d6.
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +283,7 @@ width that carries 4 uA and 8 uA of M4 current (four times a branch current of
 ``vsg4[corner,temperature,L]``, and the ``balance`` line that ``meas`` prints
 before each of them is the balance level, 1.1 V - VSG4.
 
-Run: ``ngspice -b benches/studies/m4_headroom.sp`` at commit COMMIT.
+Run: ``ngspice -b benches/studies/m4_headroom.sp`` at commit e1018d6.
 
 .. list-table::
    :header-rows: 1
@@ -387,7 +387,7 @@ every crossing. It then finds the fixed ``vref`` and the fraction of VDD that
 come closest to the balance level over all 30 crossings, and prints the worst
 miss of each.
 
-Run: ``ngspice -b benches/studies/vref_level.sp`` at commit COMMIT.
+Run: ``ngspice -b benches/studies/vref_level.sp`` at commit e1018d6.
 
 .. list-table::
    :header-rows: 1
