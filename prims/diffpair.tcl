@@ -103,11 +103,18 @@ proc diffpair::local_top {w} {
     return [expr {$w + $highest + [prims::rule track] / 2.0 + 0.01 + $clearance}]
 }
 
-# Draw one row at the current row transform; returns {net {y x0 x1} ...}
-proc diffpair::draw_row {device w l row unit_fingers dummies ring_edge} {
-    variable gate_tracks
-    variable drain_tracks
+# Draw one row at the current row transform; returns {net {y x0} ...}.
+# A mirrored row swaps the A and B tracks, so that both devices see the same
+# wiring over two rows.
+proc diffpair::draw_row {device w l row unit_fingers dummies ring_edge mirrored} {
     variable dummy_contact
+    set gate_tracks $diffpair::gate_tracks
+    set drain_tracks $diffpair::drain_tracks
+    if {$mirrored} {
+        set gate_tracks [dict create ga [dict get $gate_tracks gb] gb [dict get $gate_tracks ga]]
+        set drain_tracks [dict replace $drain_tracks da [dict get $drain_tracks db] \
+            db [dict get $drain_tracks da]]
+    }
     lassign [row_plan $row $unit_fingers $dummies] gates regions
     prims::draw_row $device $w $l $gates
     set via_reach [expr {[prims::rule via] / 2.0 + 0.085}]
@@ -194,7 +201,7 @@ proc diffpair {cell parameters} {
             prims::set_row [expr {2 * $height + $bottom}] -1
         }
         foreach {net entry} [diffpair::draw_row $info $w $l [lindex $pattern $r] \
-                                 $unit_fingers $dummies $ring_edge] {
+                                 $unit_fingers $dummies $ring_edge [expr {$r == 1}]] {
             dict lappend tracks $net $entry
         }
         set length [prims::row_length [lindex [diffpair::row_plan \

@@ -1,0 +1,52 @@
+package require tcltest
+namespace import ::tcltest::*
+
+# The layout build in Magic, on copies of prims/: it must stop on a DRC error
+# and on an illegal variant, and draw nothing for the illegal one.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set work [makeDirectory layout_build]
+set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+
+proc copy_prims {name} {
+    set dir [file join $::work $name]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $::root prims] $dir
+    return $dir
+}
+
+# Run the build in a copy; returns {exit-status output}
+proc build {dir cells} {
+    set ::env(OUT) [file join $dir gds]
+    set ::env(CELLS) $cells
+    set status [catch {exec magic -dnull -noconsole -rcfile $::magicrc \
+        [file join $dir prims build_layout.tcl] </dev/null 2>@1} output]
+    unset ::env(OUT) ::env(CELLS)
+    return [list $status $output]
+}
+
+test build-clean "the unpatched copy builds the NMOS pair" -body {
+    set dir [copy_prims clean]
+    lassign [build $dir diffpair_n_w3_l1_nf4] status output
+    list $status [file exists [file join $dir gds diffpair_n_w3_l1_nf4.gds]]
+} -result {0 1}
+
+test build-drc "narrowed source and drain regions stop the build" -body {
+    set dir [copy_prims narrow]
+    exec patch -d $dir -p1 -i [file join $::root tests faults narrow_source_drain.patch]
+    lassign [build $dir diffpair_n_w3_l1_nf4] status output
+    list $status [regexp {diffpair_n_w3_l1_nf4: \d+ Magic DRC errors} $output]
+} -result {1 1}
+
+test build-illegal "an illegal variant stops the build and is not drawn" -body {
+    set dir [copy_prims illegal]
+    file copy -force [file join $::root tests cases variants_illegal.tcl] \
+        [file join $dir prims variants.tcl]
+    lassign [build $dir ""] status output
+    list $status [regexp {pair_short_l: diffpair: parameter 'l' = 0.3 is below} $output] \
+        [file exists [file join $dir gds pair_short_l.gds]] \
+        [file exists [file join $dir gds pair_legal.gds]]
+} -result {1 1 0 1}
+
+cleanupTests

@@ -112,5 +112,11 @@ The spread at 1.1 V is 0.50 V, which is why the OTA must make its own common
 mode from a replica. VSG rises with the supply because the bulk sits on
 `vdd`.
 
+Magic's extraction of the pair (with capacitance only) gives 15.1 fF of
+wiring on `da` and 14.7 fF on `db`, and 15.4 and 15.5 fF on `ga` and `gb`.
+The second row swaps the A and B tracks, so the two devices see the same
+track lengths, and what remains on the drains comes from the spines, which
+stand at different distances from the rows.
+
 The small PMOS pair and the NMOS pair have no bench yet. They are signed off
 for DRC, LVS and extraction only.
