@@ -64,7 +64,7 @@ The xschem symbol `xschem/diffpair.sym` takes the variant's cell name as its
 
 `diffpair_p_w6_l1p5_nf8` is the input pair of the chopped OTA. Its 72 um2 of
 gate a device keeps the pair's share of the offset budget near 5.5 mV
-(3 sigma). Areas are the `area_um2` figures of `make test` at commit e1018d6.
+(3 sigma). Areas are the `area_um2` figures of `make test` at commit be1dc93.
 The two lone rings have no device, so signoff's LVS cannot compare them. They
 are listed as open `tool:` items in `signoff/pending`, and `make rings`
 extracts each with Magic and requires a single net on port `b` and no
@@ -83,7 +83,7 @@ run on the extracted netlist.
 | offset, 3 sigma about the mean of 30 samples at tt | at most 6 mV | 5.09 mV (sigma 1.66 mV) | `signoff sim signoff/prims.toml dp_offset` |
 | gm of one device, worst of 30 crossings | at least 9.4 uS | 16.4 uS at fs, 125 C, 1.1 V | `signoff sim signoff/prims.toml dp_bias` |
 
-Both runs are at commit e1018d6. The gm limit comes from the OTA's budget,
+Both runs are at commit be1dc93. The gm limit comes from the OTA's budget,
 because a 3 MHz UGF into 2 pF with a copy factor of 4 needs
 2 pi x 3 MHz x 2 pF / 4 = 9.4 uS from each input device.
 
@@ -112,8 +112,9 @@ The spread at 1.1 V is 0.50 V, which is why the OTA must make its own common
 mode from a replica. VSG rises with the supply because the bulk sits on
 `vdd`.
 
-Magic's extraction of the pair (with capacitance only) gives 15.1 fF of
-wiring on `da` and 14.7 fF on `db`, and 15.4 and 15.5 fF on `ga` and `gb`.
+Magic's extraction of the pair (with capacitance only, in the `dp_bias` run
+above) gives 15.1 fF of wiring on `da` and 14.7 fF on `db`, and 15.4 and
+15.5 fF on `ga` and `gb`.
 The second row swaps the A and B tracks, so the two devices see the same
 track lengths, and what remains on the drains comes from the spines, which
 stand at different distances from the rows.
