@@ -2,21 +2,27 @@
 # The GDS folder comes from $::env(GDS), default build/gds.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here ring_net.tcl]
-
 set gds_dir [expr {[info exists ::env(GDS)] ? $::env(GDS) : "build/gds"}]
-set variants {}
-proc variant {cell primitive parameters} {
-    lappend ::variants [list $cell $primitive $parameters]
+
+# Magic ends with status 0 after an error in a script, so errors are caught
+# and counted as failures.
+if {[catch {
+    source [file join $here ring_net.tcl]
+    source [file join $here .. prims draw.tcl]
+    prims::variants
+} variants]} {
+    puts "FAIL ring_net: $variants"
+    exit 1
 }
-source [file join $here .. prims variants.tcl]
 
 set passed 0
 set failed 0
 foreach entry $variants {
     lassign $entry cell primitive parameters
     if {$primitive ne "guard_ring"} continue
-    set problems [ring_net::run [file join $gds_dir $cell.gds] $cell b]
+    if {[catch {ring_net::run [file join $gds_dir $cell.gds] $cell b} problems]} {
+        set problems [list "check failed to run: $problems"]
+    }
     if {[llength $problems]} {
         puts "FAIL ring_net $cell: [join $problems {; }]"
         incr failed

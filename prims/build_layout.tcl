@@ -2,43 +2,47 @@
 # $::env(OUT). Run inside Magic with the kit's magicrc.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here guard_ring.tcl]
-source [file join $here diffpair.tcl]
-
 set out [expr {[info exists ::env(OUT)] ? $::env(OUT) : "build/gds"}]
 set wanted [expr {[info exists ::env(CELLS)] ? $::env(CELLS) : ""}]
-file mkdir $out
 
-set variants {}
-proc variant {cell primitive parameters} {
-    lappend ::variants [list $cell $primitive $parameters]
-}
-source [file join $here variants.tcl]
-
-set failed 0
-foreach entry $variants {
-    lassign $entry cell primitive parameters
-    if {$wanted ne "" && $cell ni $wanted} continue
-    if {[catch {$primitive $cell $parameters} message]} {
-        puts stderr "error: $cell: $message"
-        set failed 1
-        continue
-    }
-    select top cell
-    drc on
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    if {$errors > 0} {
-        puts stderr "error: $cell: $errors Magic DRC errors"
-        foreach {why boxes} [drc listall why] {
-            puts stderr "  $why: [llength $boxes]: [lrange $boxes 0 2]"
+proc build {out wanted} {
+    set failed 0
+    foreach entry [prims::variants $wanted] {
+        lassign $entry cell primitive parameters
+        if {[catch {$primitive $cell $parameters} message]} {
+            puts stderr "error: $cell: $message"
+            set failed 1
+            continue
         }
         select top cell
-        set failed 1
+        drc on
+        drc check
+        drc catchup
+        set errors [drc list count total]
+        if {$errors > 0} {
+            puts stderr "error: $cell: $errors Magic DRC errors"
+            foreach {why boxes} [drc listall why] {
+                puts stderr "  $why: [llength $boxes]: [lrange $boxes 0 2]"
+            }
+            select top cell
+            set failed 1
+        }
+        drc off
+        gds write [file join $out $cell.gds]
+        puts "wrote $cell"
     }
-    drc off
-    gds write [file join $out $cell.gds]
-    puts "wrote $cell"
+    return $failed
+}
+
+# Magic ends with status 0 after an error in a script, so every error is
+# caught here and turned into a failing exit.
+if {[catch {
+    source [file join $here guard_ring.tcl]
+    source [file join $here diffpair.tcl]
+    file mkdir $out
+    build $out $wanted
+} failed]} {
+    puts stderr "error: $failed"
+    exit 1
 }
 exit $failed

@@ -2,6 +2,8 @@
 # rows, contacts, vias, tracks and pins.
 
 namespace eval prims {
+    variable folder [file dirname [file normalize [info script]]]
+
     # Magic internal units per micron (sky130A grid is 5 nm)
     variable scale 200
 
@@ -85,6 +87,30 @@ proc prims::new_cell {name} {
     select top cell
     units internal
     drc off
+}
+
+# Variant table as a list of {cell primitive parameters}, optionally only the
+# named cells
+proc prims::variants {{wanted {}}} {
+    variable folder
+    set table [file join $folder variants.tcl]
+    set reader [interp create -safe]
+    $reader eval {set entries {}}
+    $reader eval {proc variant {cell primitive parameters} {
+        lappend ::entries [list $cell $primitive $parameters]
+    }}
+    set file [open $table]
+    set text [read $file]
+    close $file
+    $reader eval $text
+    set entries [$reader eval {set entries}]
+    interp delete $reader
+    if {[llength $wanted]} {
+        set entries [lmap entry $entries {
+            expr {[lindex $entry 0] in $wanted ? $entry : [continue]}
+        }]
+    }
+    return $entries
 }
 
 # Parameter checks shared by the primitives

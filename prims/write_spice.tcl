@@ -48,16 +48,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set wanted [lrange $argv 1 end]
     file mkdir $out
 
-    set variants {}
-    proc variant {cell primitive parameters} {
-        lappend ::variants [list $cell $primitive $parameters]
-    }
-    source [file join $here variants.tcl]
-
     set failed 0
-    foreach entry $variants {
+    foreach entry [prims::variants $wanted] {
         lassign $entry cell primitive parameters
-        if {[llength $wanted] && $cell ni $wanted} continue
         if {[catch {spice::$primitive $cell $parameters} lines]} {
             puts stderr "error: $cell: $lines"
             set failed 1

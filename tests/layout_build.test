@@ -49,4 +49,12 @@ test build-illegal "an illegal variant stops the build and is not drawn" -body {
         [file exists [file join $dir gds pair_legal.gds]]
 } -result {1 1 0 1}
 
+test build-garbled "a variant table that does not parse stops the build" -body {
+    set dir [copy_prims garbled]
+    file copy -force [file join $::root tests cases variants_garbled.tcl] \
+        [file join $dir prims variants.tcl]
+    lassign [build $dir ""] status output
+    set status
+} -result 1
+
 cleanupTests
