@@ -11,11 +11,12 @@ between phase 1 and phase 2, the pair is off in phase 3, and the output current
 is steered to ``out1``, ``out2`` and ``vref`` in the three phases of a 1 kHz
 cycle. Every binding row must hold from 1.1 to 1.5 V and from -40 to 125 C.
 
-At present only the ``guard_ring`` and ``diffpair`` primitives are being drawn,
-with DRC and LVS run by ``signoff``. The OTA, its benches, the planted faults
-and the guard-ring rule check do not exist yet. A test that is not built is
-named below together with its row in ``signoff/pending``, and it covers nothing
-until it runs.
+At present only the ``guard_ring`` and ``diffpair`` primitives are drawn, and
+``signoff`` runs DRC, LVS and extraction on them and two benches on the OTA's
+input pair (``doc/prims.md``). The OTA, its benches, the planted faults and the
+guard-ring rule check do not exist yet. A test that is not built is named below
+together with its row in ``signoff/pending``, and it covers nothing until it
+runs.
 
 First review
 ------------
@@ -47,7 +48,10 @@ or kept with a written reason, and no requirement was eased.
      - A ``vcm`` study bench at the four worst crossings at 1.1 V printing pair
        and tail VDS minus VDSsat, and the gain and UGF rows at all 45
        crossings. Not built yet, listed in ``signoff/pending`` as
-       ``unbuilt:chopper_ota``.
+       ``unbuilt:chopper_ota``. The primitives' ``dp_bias`` bench prints the
+       OTA pair's VSG at 1 uA over 30 crossings (0.228 V at fs, 125 C to
+       0.723 V at sf, -40 C, both at 1.1 V), which feeds the replica design
+       but does not test ``vcm``.
    * - DR2
      - The output balances near VDD - VSG4, which moves a long way, and a
        PMOS-only output switch opens there. With M4 at W/L 20 the balance is
@@ -129,7 +133,9 @@ or kept with a written reason, and no requirement was eased.
        difference is written into the budget.
      - The offset row with a Pelgrom table of each device's share beside it,
        and the phase margin printed at every corner. Not built yet, listed as
-       ``unbuilt:chopper_ota``.
+       ``unbuilt:chopper_ota``. The input pair's own share is measured by the
+       primitives' ``pair_offset`` row (5.09 mV at 3 sigma from 30 samples,
+       against 5.45 mV by Pelgrom, in ``doc/prims.md``).
    * - DR8
      - The noise stretch target is below the thermal floor at the budgeted
        current. With a 2 uA tail gm1 is 16.2 uS at tt, which gives about

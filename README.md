@@ -28,8 +28,8 @@ anything is drawn.
 
 ## Tools
 
-The build needs Magic, Netgen, xschem, ngspice, KLayout, tclsh with tcllib,
-GNU make and the sky130A kit under `$PDK_ROOT`. Sign-off needs `signoff`,
+The build needs Magic, Netgen, xschem, ngspice, KLayout, tclsh, GNU make,
+patch and the sky130A kit under `$PDK_ROOT`. Sign-off needs `signoff`,
 the project's sign-off command, which runs DRC, LVS, extraction and the
 benches on the extracted netlists. Only its last line `SIGNOFF PASS` means
 signed off. `SIGNOFF OPEN` means that every failing item is listed in
@@ -41,7 +41,6 @@ not built yet.
     make         # build every layout, netlist and bench deck into build/, then run signoff
     make test    # run our own tests, then the whole build and signoff; fails when anything fails
 
-`make JOBS=N` sets the cores that signoff uses (the default is all of them).
 Nothing under `build/` is committed.
 
 ## Layout of the repository
