@@ -82,11 +82,12 @@ proc diffpair::row_plan {row unit_fingers dummies} {
             lappend regions [expr {$i % 2 == 0 ? "s" : $drain}]
         }
     }
-    for {set i 0} {$i <= $dummies} {incr i} {
+    for {set i 0} {$i < $dummies} {incr i} {
         lappend gates dummy
         lappend regions s
     }
-    return [list [lrange $gates 0 end-1] $regions]
+    lappend regions s
+    return [list $gates $regions]
 }
 
 proc diffpair::local_bottom {} {

@@ -141,7 +141,8 @@ proc prims::require_number {primitive parameters key minimum {unit um}} {
     if {$value < $minimum - 1e-9} {
         fail $primitive $key "= $value is below the minimum of $minimum $unit"
     }
-    if {abs($value * 200 - round($value * 200)) > 1e-6} {
+    variable scale
+    if {abs($value * $scale - round($value * $scale)) > 1e-6} {
         fail $primitive $key "= $value is off the 0.005 um grid"
     }
     return $value
@@ -177,10 +178,10 @@ proc prims::require_name {primitive parameters key} {
 
 # Finger rows
 #
-# A row is a list of gates, each owned by a device name or "dummy", and a list
-# of nets for the source and drain regions between and around them (one more
-# than the gates). Local x runs from 0 at the left diffusion edge, local y from
-# 0 at the lower diffusion edge to w at the upper one.
+# A row is a list of gates, each owned by a device name or "dummy", with a
+# contacted source or drain region between and around them (one more region
+# than gates). Local x runs from 0 at the left diffusion edge, local y from 0
+# at the lower diffusion edge to w at the upper one.
 
 proc prims::row_length {gates l} {
     set n [llength $gates]
@@ -247,7 +248,7 @@ proc prims::gate_extend {l index y} {
     rrect poly $x0 0 [expr {$x0 + $l}] $y
 }
 
-# Metal1 stripe from local y0 to y1 at x, with an mcon at y0 when asked
+# Metal1 stripe from local y0 to y1 at x
 proc prims::stripe {x y0 y1} {
     set half [expr {[rule stripe] / 2.0}]
     rrect metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
