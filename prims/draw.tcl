@@ -105,12 +105,25 @@ proc prims::variants {{wanted {}}} {
     $reader eval $text
     set entries [$reader eval {set entries}]
     interp delete $reader
-    if {[llength $wanted]} {
-        set entries [lmap entry $entries {
-            expr {[lindex $entry 0] in $wanted ? $entry : [continue]}
-        }]
+    if {![llength $wanted]} {
+        return $entries
     }
-    return $entries
+
+    # a requested cell missing from the table is an error, never an empty build
+    set chosen {}
+    set cells {}
+    foreach entry $entries {
+        lappend cells [lindex $entry 0]
+        if {[lindex $entry 0] in $wanted} {
+            lappend chosen $entry
+        }
+    }
+    foreach cell $wanted {
+        if {$cell ni $cells} {
+            error "cell '$cell' is not in the variant table"
+        }
+    }
+    return $chosen
 }
 
 # Parameter checks shared by the primitives

@@ -49,6 +49,12 @@ test build-illegal "an illegal variant stops the build and is not drawn" -body {
         [file exists [file join $dir gds pair_legal.gds]]
 } -result {1 1 0 1}
 
+test build-unknown-cell "a requested cell that is not in the table stops the build" -body {
+    set dir [copy_prims unknown]
+    lassign [build $dir diffpair_nokit] status output
+    list $status [regexp {cell 'diffpair_nokit' is not in the variant table} $output]
+} -result {1 1}
+
 test build-garbled "a variant table that does not parse stops the build" -body {
     set dir [copy_prims garbled]
     file copy -force [file join $::root tests cases variants_garbled.tcl] \

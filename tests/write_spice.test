@@ -35,4 +35,9 @@ test writer-usage "the writer without an output folder" \
     -body {catch {exec tclsh $::root/prims/write_spice.tcl} message; set message} \
     -match glob -result "usage:*"
 
+test writer-unknown-cell "a cell that is not in the table fails" \
+    -body {list [catch {exec tclsh $::root/prims/write_spice.tcl $::out diffpair_nokit} message] \
+        [string match "*cell 'diffpair_nokit' is not in the variant table*" $message]} \
+    -result {1 1}
+
 cleanupTests
