@@ -50,15 +50,20 @@ rings: layout
 signoff: views
 	signoff run signoff/prims.toml -j $(JOBS)
 
-# own tests first, then the whole build and sign-off; the bench tests need
-# the decks and schematics in build/
+# The bench tests need the decks and schematics in build/, and the ring tests
+# judge the extractions that make rings writes. A failing ring check still
+# leaves its extractions, so the tests run after it either way.
 unit: views
-	tclsh tests/all.tcl
+	@status=0; \
+	$(MAKE) --no-print-directory rings || status=1; \
+	tclsh tests/all.tcl || status=1; \
+	exit $$status
 
+# own tests first, then sign-off
 test:
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
-	$(MAKE) --no-print-directory all || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 
 clean:

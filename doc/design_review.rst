@@ -134,7 +134,7 @@ or kept with a written reason, and no requirement was eased.
      - The offset row with a Pelgrom table of each device's share beside it,
        and the phase margin printed at every corner. Not built yet, listed as
        ``unbuilt:chopper_ota``. The input pair's own share is measured by the
-       primitives' ``pair_offset`` row (5.09 mV at 3 sigma from 30 samples,
+       primitives' ``offset_p_w6_l1p5`` row (5.09 mV at 3 sigma from 30 samples,
        against 5.45 mV by Pelgrom, in ``doc/prims.md``).
    * - DR8
      - The noise stretch target is below the thermal floor at the budgeted

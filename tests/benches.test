@@ -2,12 +2,19 @@ package require tcltest
 namespace import ::tcltest::*
 
 # Second simulations of the pair benches' measurements, with plain ngspice on
-# the schematic netlist at tt, 27 C, 1.2 V and no mismatch. They need the
+# the schematic netlists at tt, 27 C, 1.2 V and no mismatch. They need the
 # bench decks and schematics that make views writes into build/.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [makeDirectory bench_runs]
-set cell diffpair_p_w6_l1p5_nf8
+set runs 0
+
+# bench tag, cell, fingers a device, model, common-mode node
+set pairs {
+    p_w6 diffpair_p_w6_l1p5_nf8 8 pfet_01v8_lvt cmp
+    p_w2 diffpair_p_w2_l0p5_nf4 4 pfet_01v8_lvt cmp
+    n_w3 diffpair_n_w3_l1_nf4   4 nfet_01v8_lvt cmn
+}
 
 proc read_file {path} {
     set file [open $path]
@@ -22,11 +29,13 @@ proc run_bench {bench replacements extra} {
     set deck [string map $replacements $deck]
     set deck [string map [list ".endc" "$extra\n.endc"] $deck]
     set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set header [join [list "* $bench second simulation" \
-        ".lib $lib tt" \
-        ".include [file join $::root build spice $::cell.spice]" \
-        ".param vdd=1.2" ".temp 27" ".option seed=1"] \n]
-    set dir [file join $::work $bench]
+    set header [list "* $bench second simulation" ".lib $lib tt"]
+    foreach {tag cell fingers model cm} $::pairs {
+        lappend header ".include [file join $::root build spice $cell.spice]"
+    }
+    lappend header ".param vdd=1.2" ".temp 27" ".option seed=1"
+    set header [join $header \n]
+    set dir [file join $::work $bench[incr ::runs]]
     file mkdir $dir
     set file [open [file join $dir run.sp] w]
     puts $file "$header\n[regsub {^[^\n]*\n} $deck {}]"
@@ -49,29 +58,37 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-# A 3 mV step on one gate must read as 3 mV of offset, with its sign
+# A 3 mV step on gate A of each pair must read as 3 mV of offset, with its
+# sign, and only on that pair
 
-test offset-plus "gate A 3 mV up reads +3 mV" -body {
-    set figures [run_bench dp_offset {"Vga ga 0 0.2" "Vga ga 0 0.203"} ""]
-    puts "offset-plus: $figures"
-    near [dict get $figures vos_mv] 3.0 0.1
-} -result 1
-test offset-minus "gate A 3 mV down reads -3 mV" -body {
-    set figures [run_bench dp_offset {"Vga ga 0 0.2" "Vga ga 0 0.197"} ""]
-    puts "offset-minus: $figures"
-    near [dict get $figures vos_mv] -3.0 0.1
-} -result 1
+foreach {tag cell fingers model cm} $pairs {
+    foreach {name step} {plus 0.003 minus -0.003} {
+        test offset-$name-$tag "gate A of $cell moved by $step V" -body {
+            set figures [run_bench dp_offset [list "Vga_$tag ga_$tag $cm 0" "Vga_$tag ga_$tag $cm $step"] ""]
+            puts "offset-$name-$tag: $figures"
+            set others {}
+            foreach {other - - - -} $pairs {
+                if {$other ne $tag} {
+                    lappend others [near [dict get $figures vos_${other}_mv] 0 0.01]
+                }
+            }
+            list [near [dict get $figures vos_${tag}_mv] [expr {1000 * $step}] 0.1] {*}$others
+        } -result {1 1 1}
+    }
+}
 
-# The bench's differential gm must equal one device's gm, the sum over its
-# eight fingers from the model
+# The bench's differential gm must equal one device's gm, the model's gm of
+# one finger of device A times its fingers
 
-test gm-device "pair gm matches the model's gm of device A" -body {
-    set probe "op\nlet gm_model_us = 8e6 * @m.xdut.xma1.msky130_fd_pr__pfet_01v8_lvt\[gm\]\nprint gm_model_us"
-    set figures [run_bench dp_bias {} $probe]
-    puts "gm-device: $figures"
-    set bench [dict get $figures gm_us]
-    set model [dict get $figures gm_model_us]
-    list [near $bench $model [expr {0.03 * $model}]] [expr {$model > 5}]
-} -result {1 1}
+foreach {tag cell fingers model cm} $pairs {
+    test gm-device-$tag "gm of $cell matches the model's gm of device A" -body {
+        set probe "op\nlet gm_model_us = $fingers * 1e6 * @m.x$tag.xma1.msky130_fd_pr__$model\[gm\]\nprint gm_model_us"
+        set figures [run_bench dp_bias {} $probe]
+        puts "gm-device-$tag: $figures"
+        set bench [dict get $figures gm_${tag}_us]
+        set model [dict get $figures gm_model_us]
+        list [near $bench $model [expr {0.03 * $model}]] [expr {$model > 5}]
+    } -result {1 1}
+}
 
 cleanupTests

@@ -11,10 +11,22 @@ proc judge_file {path port} {
     return [join [ring_net::judge $text $port] \n]
 }
 
+# The clean cases read what make rings extracted from the built rings
+proc judge_built {cell port} {
+    set path [file join $::root build ring_net $cell $cell.ext]
+    if {![file readable $path]} {
+        return "no extraction at $path; run make rings first"
+    }
+    return [judge_file $path $port]
+}
+
 test ring-n-pass "extracted n+ ring in its n-well is one net on port b" \
-    -body {judge_file $root/tests/fixtures/guard_ring_n_6x4.ext b} -result {}
+    -body {judge_built guard_ring_n_6x4 b} -result {}
 test ring-p-pass "extracted p+ ring, whose net is the substrate" \
-    -body {judge_file $root/tests/fixtures/guard_ring_p_6x4.ext b} -result {}
+    -body {judge_built guard_ring_p_6x4 b} -result {}
+test ring-not-built "a ring that make rings did not extract" \
+    -body {judge_built guard_ring_nokit b} -match glob \
+    -result "no extraction at */build/ring_net/guard_ring_nokit/guard_ring_nokit.ext; run make rings first"
 test ring-stray "a stray piece of metal is a second net" \
     -body {judge_file $root/tests/cases/ring_stray_metal.ext b} \
     -match glob -result "*nets are*expected exactly 'b'*"

@@ -4,54 +4,97 @@ K {}
 V {}
 S {}
 E {}
-N -100 0 -140 0 {lab=ga}
-N 100 0 140 0 {lab=gb}
-N -20 80 -20 120 {lab=da}
-N 20 80 20 120 {lab=db}
-N 0 -80 0 -120 {lab=s}
-N 0 -180 0 -200 {lab=vdd}
-N 60 -80 60 -120 {lab=vdd}
-N -300 270 -300 240 {lab=vdd}
-N -300 330 -300 360 {lab=0}
-N -180 270 -180 240 {lab=da}
-N -180 330 -180 360 {lab=0}
-N -60 270 -60 240 {lab=db}
-N -60 330 -60 360 {lab=0}
-N 60 270 60 240 {lab=ga}
-N 60 330 60 360 {lab=0}
-N 180 270 180 240 {lab=gb}
-N 180 330 180 360 {lab=0}
-C {diffpair.sym} 0 0 0 0 {name=XDUT cell=diffpair_p_w6_l1p5_nf8}
-C {vsource.sym} -300 300 0 0 {name=Vsup value=\{vdd\} savecurrent=false}
-C {isource.sym} 0 -150 0 0 {name=Itail value=2u}
-C {vsource.sym} -180 300 0 0 {name=Vda value=0 savecurrent=false}
-C {vsource.sym} -60 300 0 0 {name=Vdb value=0 savecurrent=false}
-C {vsource.sym} 60 300 0 0 {name=Vga value=0.2 savecurrent=false}
-C {vsource.sym} 180 300 0 0 {name=Vgb value=0.2 savecurrent=false}
-C {lab_pin.sym} -140 0 0 0 {name=p1 lab=ga}
-C {lab_pin.sym} 140 0 0 1 {name=p2 lab=gb}
-C {lab_pin.sym} -20 120 0 0 {name=p3 lab=da}
-C {lab_pin.sym} 20 120 0 1 {name=p4 lab=db}
-C {lab_pin.sym} 0 -120 0 0 {name=p5 lab=s}
-C {lab_pin.sym} 0 -200 0 0 {name=p6 lab=vdd}
-C {lab_pin.sym} 60 -120 0 1 {name=p7 lab=vdd}
-C {lab_pin.sym} -300 240 0 0 {name=p8 lab=vdd}
-C {lab_pin.sym} -180 240 0 0 {name=p9 lab=da}
-C {lab_pin.sym} -60 240 0 0 {name=p10 lab=db}
-C {lab_pin.sym} 60 240 0 0 {name=p11 lab=ga}
-C {lab_pin.sym} 180 240 0 0 {name=p12 lab=gb}
-C {gnd.sym} -300 360 0 0 {name=l1 lab=0}
-C {gnd.sym} -180 360 0 0 {name=l2 lab=0}
-C {gnd.sym} -60 360 0 0 {name=l3 lab=0}
-C {gnd.sym} 60 360 0 0 {name=l4 lab=0}
-C {gnd.sym} 180 360 0 0 {name=l5 lab=0}
-C {code_shown.sym} -320 420 0 0 {name=control only_toplevel=true value="
+C {vsource.sym} -400 300 0 0 {name=Vsup value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} -400 270 0 0 {name=p1 lab=vdd}
+C {gnd.sym} -400 330 0 0 {name=l1 lab=0}
+C {vsource.sym} -400 500 0 0 {name=Vcmp value=0.2 savecurrent=false}
+C {lab_pin.sym} -400 470 0 0 {name=p2 lab=cmp}
+C {gnd.sym} -400 530 0 0 {name=l2 lab=0}
+C {vsource.sym} -300 500 0 0 {name=Vcmn value=\{vdd-0.2\} savecurrent=false}
+C {lab_pin.sym} -300 470 0 0 {name=p3 lab=cmn}
+C {gnd.sym} -300 530 0 0 {name=l3 lab=0}
+C {diffpair.sym} 0 0 0 0 {name=Xp_w6 cell=diffpair_p_w6_l1p5_nf8}
+C {lab_pin.sym} -100 0 0 0 {name=p4 lab=ga_p_w6}
+C {lab_pin.sym} 100 0 0 1 {name=p5 lab=gb_p_w6}
+C {lab_pin.sym} -20 80 0 0 {name=p6 lab=da_p_w6}
+C {lab_pin.sym} 20 80 0 1 {name=p7 lab=db_p_w6}
+C {lab_pin.sym} 0 -80 0 0 {name=p8 lab=s_p_w6}
+C {lab_pin.sym} 60 -80 0 1 {name=p9 lab=vdd}
+C {isource.sym} 0 -200 0 0 {name=Itail_p_w6 value=2u}
+C {lab_pin.sym} 0 -230 0 0 {name=p10 lab=vdd}
+C {lab_pin.sym} 0 -170 0 0 {name=p11 lab=s_p_w6}
+C {vsource.sym} -150 300 0 0 {name=Vda_p_w6 value=0 savecurrent=false}
+C {lab_pin.sym} -150 270 0 0 {name=p12 lab=da_p_w6}
+C {gnd.sym} -150 330 0 0 {name=l4 lab=0}
+C {vsource.sym} -50 300 0 0 {name=Vdb_p_w6 value=0 savecurrent=false}
+C {lab_pin.sym} -50 270 0 0 {name=p13 lab=db_p_w6}
+C {gnd.sym} -50 330 0 0 {name=l5 lab=0}
+C {vsource.sym} 50 300 0 0 {name=Vga_p_w6 value=0 savecurrent=false}
+C {lab_pin.sym} 50 270 0 0 {name=p14 lab=ga_p_w6}
+C {lab_pin.sym} 50 330 0 0 {name=p15 lab=cmp}
+C {vsource.sym} 150 300 0 0 {name=Vgb_p_w6 value=0 savecurrent=false}
+C {lab_pin.sym} 150 270 0 0 {name=p16 lab=gb_p_w6}
+C {lab_pin.sym} 150 330 0 0 {name=p17 lab=cmp}
+C {diffpair.sym} 600 0 0 0 {name=Xp_w2 cell=diffpair_p_w2_l0p5_nf4}
+C {lab_pin.sym} 500 0 0 0 {name=p18 lab=ga_p_w2}
+C {lab_pin.sym} 700 0 0 1 {name=p19 lab=gb_p_w2}
+C {lab_pin.sym} 580 80 0 0 {name=p20 lab=da_p_w2}
+C {lab_pin.sym} 620 80 0 1 {name=p21 lab=db_p_w2}
+C {lab_pin.sym} 600 -80 0 0 {name=p22 lab=s_p_w2}
+C {lab_pin.sym} 660 -80 0 1 {name=p23 lab=vdd}
+C {isource.sym} 600 -200 0 0 {name=Itail_p_w2 value=2u}
+C {lab_pin.sym} 600 -230 0 0 {name=p24 lab=vdd}
+C {lab_pin.sym} 600 -170 0 0 {name=p25 lab=s_p_w2}
+C {vsource.sym} 450 300 0 0 {name=Vda_p_w2 value=0 savecurrent=false}
+C {lab_pin.sym} 450 270 0 0 {name=p26 lab=da_p_w2}
+C {gnd.sym} 450 330 0 0 {name=l6 lab=0}
+C {vsource.sym} 550 300 0 0 {name=Vdb_p_w2 value=0 savecurrent=false}
+C {lab_pin.sym} 550 270 0 0 {name=p27 lab=db_p_w2}
+C {gnd.sym} 550 330 0 0 {name=l7 lab=0}
+C {vsource.sym} 650 300 0 0 {name=Vga_p_w2 value=0 savecurrent=false}
+C {lab_pin.sym} 650 270 0 0 {name=p28 lab=ga_p_w2}
+C {lab_pin.sym} 650 330 0 0 {name=p29 lab=cmp}
+C {vsource.sym} 750 300 0 0 {name=Vgb_p_w2 value=0 savecurrent=false}
+C {lab_pin.sym} 750 270 0 0 {name=p30 lab=gb_p_w2}
+C {lab_pin.sym} 750 330 0 0 {name=p31 lab=cmp}
+C {diffpair.sym} 1200 0 0 0 {name=Xn_w3 cell=diffpair_n_w3_l1_nf4}
+C {lab_pin.sym} 1100 0 0 0 {name=p32 lab=ga_n_w3}
+C {lab_pin.sym} 1300 0 0 1 {name=p33 lab=gb_n_w3}
+C {lab_pin.sym} 1180 80 0 0 {name=p34 lab=da_n_w3}
+C {lab_pin.sym} 1220 80 0 1 {name=p35 lab=db_n_w3}
+C {lab_pin.sym} 1200 -80 0 0 {name=p36 lab=s_n_w3}
+C {lab_pin.sym} 1260 -80 0 1 {name=p37 lab=0}
+C {isource.sym} 1200 -200 0 0 {name=Itail_n_w3 value=2u}
+C {lab_pin.sym} 1200 -230 0 0 {name=p38 lab=s_n_w3}
+C {gnd.sym} 1200 -170 0 0 {name=l8 lab=0}
+C {vsource.sym} 1050 300 0 0 {name=Vda_n_w3 value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} 1050 270 0 0 {name=p39 lab=da_n_w3}
+C {gnd.sym} 1050 330 0 0 {name=l9 lab=0}
+C {vsource.sym} 1150 300 0 0 {name=Vdb_n_w3 value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} 1150 270 0 0 {name=p40 lab=db_n_w3}
+C {gnd.sym} 1150 330 0 0 {name=l10 lab=0}
+C {vsource.sym} 1250 300 0 0 {name=Vga_n_w3 value=0 savecurrent=false}
+C {lab_pin.sym} 1250 270 0 0 {name=p41 lab=ga_n_w3}
+C {lab_pin.sym} 1250 330 0 0 {name=p42 lab=cmn}
+C {vsource.sym} 1350 300 0 0 {name=Vgb_n_w3 value=0 savecurrent=false}
+C {lab_pin.sym} 1350 270 0 0 {name=p43 lab=gb_n_w3}
+C {lab_pin.sym} 1350 330 0 0 {name=p44 lab=cmn}
+C {code_shown.sym} -420 620 0 0 {name=control only_toplevel=true value="
 .control
-dc Vgb 0.199 0.201 0.0005
-let idiff = i(Vda) - i(Vdb)
-let gm = deriv(idiff)
-let gm_us = abs(gm[2]) * 1e6
-let vsg_mv = (v(s)[2] - 0.2) * 1000
-print gm_us vsg_mv
+dc Vgb_p_w6 -0.001 0.001 0.0005
+let idiff_p_w6 = i(Vda_p_w6) - i(Vdb_p_w6)
+let gm_p_w6_us = abs(deriv(idiff_p_w6)[2]) * 1e6
+let vsg_p_w6_mv = (v(s_p_w6)[2] - v(ga_p_w6)[2]) * 1000
+print gm_p_w6_us vsg_p_w6_mv
+dc Vgb_p_w2 -0.001 0.001 0.0005
+let idiff_p_w2 = i(Vda_p_w2) - i(Vdb_p_w2)
+let gm_p_w2_us = abs(deriv(idiff_p_w2)[2]) * 1e6
+let vsg_p_w2_mv = (v(s_p_w2)[2] - v(ga_p_w2)[2]) * 1000
+print gm_p_w2_us vsg_p_w2_mv
+dc Vgb_n_w3 -0.001 0.001 0.0005
+let idiff_n_w3 = i(Vda_n_w3) - i(Vdb_n_w3)
+let gm_n_w3_us = abs(deriv(idiff_n_w3)[2]) * 1e6
+let vgs_n_w3_mv = (v(ga_n_w3)[2] - v(s_n_w3)[2]) * 1000
+print gm_n_w3_us vgs_n_w3_mv
 .endc
 "}

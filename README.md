@@ -39,7 +39,7 @@ not built yet.
 ## Use
 
     make         # build every layout, netlist and bench deck into build/, then run signoff
-    make test    # run our own tests, then the whole build and signoff; fails when anything fails
+    make test    # build, run the ring check and our own tests, then signoff; fails when anything fails
 
 Nothing under `build/` is committed.
 
