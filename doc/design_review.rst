@@ -134,8 +134,9 @@ or kept with a written reason, and no requirement was eased.
      - The offset row with a Pelgrom table of each device's share beside it,
        and the phase margin printed at every corner. Not built yet, listed as
        ``unbuilt:chopper_ota``. The input pair's own share is measured by the
-       primitives' ``offset_p_w6_l1p5`` row (5.09 mV at 3 sigma from 30 samples,
-       against 5.45 mV by Pelgrom, in ``doc/prims.md``).
+       primitives' ``offset_p_w6_l1p5`` row (4.97 mV at 3 sigma from 30
+       samples and 5.13 mV from 300, against 5.45 mV by Pelgrom, in
+       ``doc/prims.md``).
    * - DR8
      - The noise stretch target is below the thermal floor at the budgeted
        current. With a 2 uA tail gm1 is 16.2 uS at tt, which gives about

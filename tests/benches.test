@@ -77,6 +77,15 @@ foreach {tag cell fingers model cm} $pairs {
     }
 }
 
+# An offset beyond the sweep has no balance point, so the bench must print no
+# figure for that pair rather than a wrong one
+
+test offset-beyond-sweep "gate A 65 mV up, past the 60 mV sweep" -body {
+    set figures [run_bench dp_offset {"Vga_n_w3 ga_n_w3 cmn 0" "Vga_n_w3 ga_n_w3 cmn 0.065"} ""]
+    puts "offset-beyond-sweep: $figures"
+    list [dict exists $figures vos_n_w3_mv] [dict exists $figures vos_p_w6_mv]
+} -result {0 1}
+
 # The bench's differential gm must equal one device's gm, the model's gm of
 # one finger of device A times its fingers
 

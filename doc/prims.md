@@ -72,52 +72,108 @@ device. That check does not see a gap in a ring, because a ring with a gap is
 still one net. The guard-ring rule check, which is not written yet, is the
 one that must catch it.
 
-## Characterisation of the OTA pair
+## Characterisation of the pairs
 
-Both benches hold the drains at 0 V and the gate common mode at 0.2 V, and
-feed the sources from an ideal 2 uA tail, so each device carries 1 uA. They
-run on the extracted netlist.
+Every pair variant sits in the same two benches, `xschem/tb_dp_offset.sch`
+and `xschem/tb_dp_bias.sch`, each pair with its own ideal 2 uA tail, so each
+device carries 1 uA. The PMOS pairs have their drains held at 0 V and their
+gates at 0.2 V. The NMOS pair is biased as their mirror image, with its drains
+held at VDD and its gates 0.2 V below VDD. The offset bench sweeps gate B of
+one pair at a time and reads the gate B voltage, relative to gate A, at which
+the drain currents are equal. The gm bench reads the slope of the drain
+current difference over a 2 mV sweep of gate B. Both run on the extracted
+netlists.
 
-| Figure | Row limit | Result | Run |
+| Row | Figure | Limit | Result | Where |
+|---|---|---|---|---|
+| `offset_p_w6_l1p5` | mean + 3 sigma of 30 samples | at most 6 mV | 5.09 mV (sigma 1.66 mV) | tt |
+| `offset_p_w2_l0p5` | mean + 3 sigma of 30 samples | at most 30 mV | 17.97 mV (sigma 6.16 mV) | tt |
+| `offset_n_w3_l1` | mean + 3 sigma of 30 samples | at most 8.7 mV | 6.36 mV (sigma 2.02 mV) | tt |
+| `gm_p_w6_l1p5` | gm of one device, worst of 30 crossings | at least 9.4 uS | 16.36 uS | fs, 125 C, 1.1 V |
+| `gm_p_w2_l0p5` | gm of one device, worst of 30 crossings | at least 10 uS | 14.37 uS | fs, 125 C, 1.1 V |
+| `gm_n_w3_l1` | gm of one device, worst of 30 crossings | at least 10 uS | 19.64 uS | ss, 125 C, 1.1 V |
+
+The results are from `make test` at commit 782c78c, whose `signoff run
+signoff/prims.toml` made them. Signoff judges a 3-sigma row on the mean plus
+3 sigma. The lower tails, mean minus 3 sigma, are -4.85, -19.02 and -5.75 mV,
+also within the limits.
+
+### Offset against Pelgrom
+
+The models give each device a threshold mismatch of A_VT / sqrt(W L), with
+A_VT = 10.89 mV um for pfet_01v8_lvt and 5.46 mV um for nfet_01v8_lvt, and
+nothing else. Fingers in parallel add their gate areas, and a pair's
+difference is sqrt(2) times one device's, so the hand value of the pair's
+3 sigma is 3 sqrt(2) A_VT / sqrt(W L) with W L the gate area of a device.
+
+| Cell | Gate a device (um2) | Pelgrom 3 sigma | 30 samples, 3 sigma | 300 samples, 3 sigma | Row limit |
+|---|---|---|---|---|---|
+| `diffpair_p_w6_l1p5_nf8` | 72 | 5.45 mV | 4.97 mV | 5.13 mV | 6 mV |
+| `diffpair_p_w2_l0p5_nf4` | 4 | 23.1 mV | 18.5 mV | 22.1 mV | 30 mV |
+| `diffpair_n_w3_l1_nf4` | 12 | 6.68 mV | 6.06 mV | 6.65 mV | 8.7 mV |
+
+The 30-sample column comes from the `make test` run above, and the
+300-sample column from `signoff sim signoff/prims.toml dp_offset --samples
+300`, also at commit 782c78c. Both are 3 sigma about the mean, half the
+distance between the two tails that signoff prints. The 30 samples of the
+small PMOS pair read 20 % under Pelgrom, which is 1.5 times the 13 %
+standard error of a sigma from 30 samples. With 300 samples every pair lies
+within 6 % of its hand value.
+
+The OTA pair's limit is its share of the OTA's offset budget. The other
+pairs have no block budget yet, so their limits are the Pelgrom value plus
+30 %, which is a little over twice the standard error of 30 samples.
+
+### Transconductance and bias
+
+The gm limit of the OTA pair comes from the OTA's budget, because a 3 MHz
+UGF into 2 pF with a copy factor of 4 needs 2 pi x 3 MHz x 2 pF / 4 =
+9.4 uS from each input device. The other pairs are drawn for weak and
+moderate inversion at micro-amp currents, and their floor is 10 uS at 1 uA,
+a gm/Id of 10 /V, about where a device leaves moderate inversion for
+strong. Each pair's gm is lowest at 125 C, where UT is largest.
+
+`tests/benches.test` runs the same decks with plain ngspice on the schematic
+netlists at tt, 27 C and 1.2 V and compares each pair's gm with the model's
+own gm of one finger of device A times its fingers.
+
+| Cell | Bench gm | Model gm | gm/Id |
 |---|---|---|---|
-| offset, 3 sigma about the mean of 30 samples at tt | at most 6 mV | 5.09 mV (sigma 1.66 mV) | `signoff sim signoff/prims.toml dp_offset` |
-| gm of one device, worst of 30 crossings | at least 9.4 uS | 16.4 uS at fs, 125 C, 1.1 V | `signoff sim signoff/prims.toml dp_bias` |
+| `diffpair_p_w6_l1p5_nf8` | 18.59 uS | 18.60 uS | 18.6 /V |
+| `diffpair_p_w2_l0p5_nf4` | 16.63 uS | 16.64 uS | 16.6 /V |
+| `diffpair_n_w3_l1_nf4` | 24.55 uS | 24.56 uS | 24.6 /V |
 
-Both runs are at commit be1dc93. The gm limit comes from the OTA's budget,
-because a 3 MHz UGF into 2 pF with a copy factor of 4 needs
-2 pi x 3 MHz x 2 pF / 4 = 9.4 uS from each input device.
+All three sit below the 29 /V of deep weak inversion (n of 1.3), in
+moderate inversion at 1 uA.
 
-For the offset, Pelgrom's law with the model's 10.9 mV um a pfet_01v8_lvt
-gives 10.9 / sqrt(72) = 1.28 mV a device and sqrt(2) x 1.28 = 1.82 mV for the
-pair, so 5.45 mV at 3 sigma. The 30 samples read 9 % lower, which is within
-the spread expected of 30 samples (about 13 % on sigma).
+The gm bench also prints each pair's gate-to-source voltage, which sets the
+input common-mode window of a block that uses the pair. These are from the
+`signoff sim signoff/prims.toml dp_bias` run at commit 782c78c.
 
-The gm bench reads the slope of the drain current difference over a 2 mV
-sweep of one gate. At tt, 27 C and 1.2 V it read 18.59 uS, and the model's
-own gm of device A summed over its eight fingers was 18.60 uS on the same
-schematic netlist (`tests/benches.test`). That is a gm/Id of about 18.6 /V,
-below the 29 /V of deep weak inversion (n of 1.3), because at W/L = 32 and
-1 uA the devices sit in moderate inversion.
+| Crossing | OTA pair VSG, 1.1 / 1.5 V | small PMOS VSG, 1.1 / 1.5 V | NMOS VGS, 1.1 / 1.5 V |
+|---|---|---|---|
+| tt, 27 C | 0.498 / 0.564 V | 0.431 / 0.489 V | 0.495 / 0.545 V |
+| sf, -40 C | 0.723 / 0.793 V | 0.668 / 0.731 V | 0.514 / 0.563 V |
+| fs, -40 C | 0.493 / 0.555 V | 0.413 / 0.469 V | 0.568 / 0.619 V |
+| fs, 125 C | 0.228 / 0.292 V | 0.151 / 0.206 V | 0.460 / 0.510 V |
+| sf, 125 C | 0.462 / 0.531 V | 0.406 / 0.466 V | 0.405 / 0.454 V |
 
-The same bench prints the source-to-gate voltage, which sets the input common
-mode window that the OTA must meet:
+The OTA pair's VSG spreads over 0.50 V at 1.1 V, which is why the OTA must
+make its own common mode from a replica. The gate-source voltages rise with
+the supply because each bulk sits on a rail while the sources move with the
+gates. Note that the NMOS pair is slowest at fs and the PMOS pairs at sf.
 
-| Crossing | VSG at 1.1 V | VSG at 1.5 V |
-|---|---|---|
-| tt, 27 C | 0.498 V | 0.564 V |
-| sf, -40 C | 0.723 V | 0.793 V |
-| fs, 125 C | 0.228 V | 0.292 V |
+### Wiring
 
-The spread at 1.1 V is 0.50 V, which is why the OTA must make its own common
-mode from a replica. VSG rises with the supply because the bulk sits on
-`vdd`.
+Magic's extraction (capacitance only, in the `make test` run above) gives
+this wiring capacitance on each port:
 
-Magic's extraction of the pair (with capacitance only, in the `dp_bias` run
-above) gives 15.1 fF of wiring on `da` and 14.7 fF on `db`, and 15.4 and
-15.5 fF on `ga` and `gb`.
-The second row swaps the A and B tracks, so the two devices see the same
-track lengths, and what remains on the drains comes from the spines, which
-stand at different distances from the rows.
+| Cell | `da` | `db` | `ga` | `gb` |
+|---|---|---|---|---|
+| `diffpair_p_w6_l1p5_nf8` | 15.13 fF | 14.74 fF | 15.41 fF | 15.49 fF |
+| `diffpair_p_w2_l0p5_nf4` | 3.27 fF | 3.02 fF | 3.06 fF | 3.23 fF |
+| `diffpair_n_w3_l1_nf4` | 4.37 fF | 3.87 fF | 4.89 fF | 5.17 fF |
 
-The small PMOS pair and the NMOS pair have no bench yet. They are signed off
-for DRC, LVS and extraction only.
+In the two-row pair the second row swaps the A and B tracks, so the two
+devices see the same track lengths, and what remains on the drains comes
+from the spines, which stand at different distances from the rows.
