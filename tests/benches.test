@@ -77,14 +77,21 @@ foreach {tag cell fingers model cm} $pairs {
     }
 }
 
-# An offset beyond the sweep has no balance point, so the bench must print no
-# figure for that pair rather than a wrong one
+# An offset beyond the 60 mV sweep has no balance point, so the bench must
+# print no figure for that pair, and still measure the others
 
-test offset-beyond-sweep "gate A 65 mV up, past the 60 mV sweep" -body {
+test offset-beyond-sweep-low "gate A of the first pair 65 mV down" -body {
+    set figures [run_bench dp_offset {"Vga_p_w6 ga_p_w6 cmp 0" "Vga_p_w6 ga_p_w6 cmp -0.065"} ""]
+    puts "offset-beyond-sweep-low: $figures"
+    list [dict exists $figures vos_p_w6_mv] [dict exists $figures vos_p_w2_mv] \
+        [dict exists $figures vos_n_w3_mv]
+} -result {0 1 1}
+test offset-beyond-sweep-high "gate A of the last pair 65 mV up" -body {
     set figures [run_bench dp_offset {"Vga_n_w3 ga_n_w3 cmn 0" "Vga_n_w3 ga_n_w3 cmn 0.065"} ""]
-    puts "offset-beyond-sweep: $figures"
-    list [dict exists $figures vos_n_w3_mv] [dict exists $figures vos_p_w6_mv]
-} -result {0 1}
+    puts "offset-beyond-sweep-high: $figures"
+    list [dict exists $figures vos_p_w6_mv] [dict exists $figures vos_p_w2_mv] \
+        [dict exists $figures vos_n_w3_mv]
+} -result {1 1 0}
 
 # The bench's differential gm must equal one device's gm, the model's gm of
 # one finger of device A times its fingers
