@@ -3,20 +3,25 @@ Design review
 
 The library is proved on one block, the chopped symmetrical OTA of "An ASIC
 for the Measurement of Low Frequency Noise in MOS Transistors" (section II,
-Fig. 3 with the switch matrix of Fig. 4 for one pair). A PMOS input pair feeds
-two NMOS diode loads, each load drives a 1:4 copy, and a PMOS 1:1 mirror turns
-one copy around so that the output carries four times the difference of the
-branch currents. Both output branches are cascoded. The pair drains are swapped
-between phase 1 and phase 2, the pair is off in phase 3, and the output current
-is steered to ``out1``, ``out2`` and ``vref`` in the three phases of a 1 kHz
-cycle. Every binding row must hold from 1.1 to 1.5 V and from -40 to 125 C.
+Fig. 3 with the switch matrix of Fig. 4 for one pair), in the form built for
+NMOS DUTs. An NMOS input pair feeds two PMOS diode loads, each load drives a
+1:4 copy, and an NMOS 1:1 mirror turns one copy around so that the output
+carries four times the difference of the branch currents. Both output
+branches are cascoded. The pair drains are swapped between phase 1 and
+phase 2, the pair is off in phase 3, and the output current is steered to
+``out1``, ``out2`` and ``vref`` in the three phases of a 1 kHz cycle. Every
+binding row must hold from 1.1 to 1.5 V and from -40 to 125 C.
+
+The first and second reviews below read an earlier plan with a PMOS input
+pair, which a schematic study of both forms then replaced with the NMOS form
+(PS1 in the plan's review). Their findings are kept as they were found.
 
 At present only the ``guard_ring`` and ``diffpair`` primitives are drawn, and
-``signoff`` runs DRC, LVS and extraction on them and two benches on the OTA's
-input pair (``doc/prims.md``). The OTA, its benches, the planted faults and the
-guard-ring rule check do not exist yet. A test that is not built is named below
-together with its row in ``signoff/pending``, and it covers nothing until it
-runs.
+``signoff`` runs DRC, LVS and extraction on them and an offset and a gm bench
+on every pair variant (``doc/prims.md``). The OTA, its benches, the planted
+faults and the guard-ring rule check do not exist yet. A test that is not
+built is named below together with its row in ``signoff/pending``, and it
+covers nothing until it runs.
 
 First review
 ------------
@@ -134,9 +139,9 @@ or kept with a written reason, and no requirement was eased.
      - The offset row with a Pelgrom table of each device's share beside it,
        and the phase margin printed at every corner. Not built yet, listed as
        ``unbuilt:chopper_ota``. The input pair's own share is measured by the
-       primitives' ``offset_p_w6_l1p5`` row (4.97 mV at 3 sigma from 30
-       samples and 5.13 mV from 300, against 5.45 mV by Pelgrom, in
-       ``doc/prims.md``).
+       primitives' ``offset_p_w6_l1p5`` row (3 sigma about the mean is
+       4.97 mV from 30 samples and 5.13 mV from 300, against 5.45 mV by
+       Pelgrom, in ``doc/prims.md``).
    * - DR8
      - The noise stretch target is below the thermal floor at the budgeted
        current. With a 2 uA tail gm1 is 16.2 uS at tt, which gives about

@@ -62,9 +62,13 @@ The xschem symbol `xschem/diffpair.sym` takes the variant's cell name as its
 | `diffpair_p_w2_l0p5_nf4` | pfet_01v8_lvt | 2 / 0.5 | 4 | ABBA | 4 | 107.6 |
 | `diffpair_n_w3_l1_nf4` | nfet_01v8_lvt | 3 / 1 | 4 | ABBA | 12 | 183.4 |
 
-`diffpair_p_w6_l1p5_nf8` is the input pair of the chopped OTA. Its 72 um2 of
-gate a device keeps the pair's share of the offset budget near 5.5 mV
-(3 sigma). Areas are the `area_um2` figures of `make test` at commit be1dc93.
+`diffpair_p_w6_l1p5_nf8` was sized as the input pair of the chopped OTA in
+its earlier PMOS-input plan, and we call it the OTA pair below. The OTA now
+takes an NMOS input pair, which is not drawn yet, and the OTA pair keeps the
+input pair's budgets as its limits. Its 72 um2 of gate a device keeps its
+share of the offset budget near 5.5 mV (3 sigma). Areas are the `area_um2`
+figures of `make test` at commit be1dc93.
+
 The two lone rings have no device, so signoff's LVS cannot compare them. They
 are listed as open `tool:` items in `signoff/pending`, and `make rings`
 extracts each with Magic and requires a single net on port `b` and no
@@ -86,25 +90,22 @@ netlists.
 
 | Row | Figure | Limit | Result | Where |
 |---|---|---|---|---|
-| `offset_p_w6_l1p5` | mean + 3 sigma of 30 samples | at most 6 mV | 5.09 mV (sigma 1.66 mV) | tt |
-| `offset_p_w2_l0p5` | mean + 3 sigma of 30 samples | at most 30 mV | 17.97 mV (sigma 6.16 mV) | tt |
-| `offset_n_w3_l1` | mean + 3 sigma of 30 samples | at most 8.7 mV | 6.36 mV (sigma 2.02 mV) | tt |
+| `offset_p_w6_l1p5` | worse tail of 30 samples, mean plus or minus 3 sigma | within 6 mV | 5.09 mV (sigma 1.66 mV) | tt |
+| `offset_p_w2_l0p5` | worse tail of 30 samples, mean plus or minus 3 sigma | within 30 mV | -19.02 mV (sigma 6.16 mV) | tt |
+| `offset_n_w3_l1` | worse tail of 30 samples, mean plus or minus 3 sigma | within 8.7 mV | 6.36 mV (sigma 2.02 mV) | tt |
 | `gm_p_w6_l1p5` | gm of one device, worst of 30 crossings | at least 9.4 uS | 16.36 uS | fs, 125 C, 1.1 V |
 | `gm_p_w2_l0p5` | gm of one device, worst of 30 crossings | at least 10 uS | 14.37 uS | fs, 125 C, 1.1 V |
 | `gm_n_w3_l1` | gm of one device, worst of 30 crossings | at least 10 uS | 19.64 uS | ss, 125 C, 1.1 V |
 
-The results are from `make test` at commit 782c78c, whose `signoff run
-signoff/prims.toml` made them. Signoff judges a 3-sigma row on the mean plus
-3 sigma. The lower tails, mean minus 3 sigma, are -4.85, -19.02 and -5.75 mV,
-also within the limits.
+The results were made by the `signoff run signoff/prims.toml` of `make test`
+at commit 663d39b. The other tails are -4.85, 17.97 and -5.75 mV.
 
 ### Offset against Pelgrom
 
-The models give each device a threshold mismatch of A_VT / sqrt(W L), with
-A_VT = 10.89 mV um for pfet_01v8_lvt and 5.46 mV um for nfet_01v8_lvt, and
-nothing else. Fingers in parallel add their gate areas, and a pair's
-difference is sqrt(2) times one device's, so the hand value of the pair's
-3 sigma is 3 sqrt(2) A_VT / sqrt(W L) with W L the gate area of a device.
+The only mismatch in the models is a threshold shift of A_VT / sqrt(W L) a
+device, with A_VT = 10.89 mV um for pfet_01v8_lvt and 5.456 mV um for
+nfet_01v8_lvt. The hand value of a pair's 3 sigma is therefore
+3 sqrt(2) A_VT / sqrt(W L), with W L the gate area of one device.
 
 | Cell | Gate a device (um2) | Pelgrom 3 sigma | 30 samples, 3 sigma | 300 samples, 3 sigma | Row limit |
 |---|---|---|---|---|---|
@@ -114,15 +115,17 @@ difference is sqrt(2) times one device's, so the hand value of the pair's
 
 The 30-sample column comes from the `make test` run above, and the
 300-sample column from `signoff sim signoff/prims.toml dp_offset --samples
-300`, also at commit 782c78c. Both are 3 sigma about the mean, half the
-distance between the two tails that signoff prints. The 30 samples of the
+300` at commit 782c78c, whose benches and cells are the same. Both are
+3 sigma about the mean, half the distance between the two tails that
+signoff prints. The 30 samples of the
 small PMOS pair read 20 % under Pelgrom, which is 1.5 times the 13 %
 standard error of a sigma from 30 samples. With 300 samples every pair lies
 within 6 % of its hand value.
 
-The OTA pair's limit is its share of the OTA's offset budget. The other
-pairs have no block budget yet, so their limits are the Pelgrom value plus
-30 %, which is a little over twice the standard error of 30 samples.
+The limit of the OTA pair is the share of the OTA's offset budget that we
+give its input pair. The other pairs have no block budget yet, and their
+limits are the Pelgrom value plus 30 %, a little over twice the standard
+error of 30 samples.
 
 ### Transconductance and bias
 
@@ -134,8 +137,9 @@ a gm/Id of 10 /V, about where a device leaves moderate inversion for
 strong. Each pair's gm is lowest at 125 C, where UT is largest.
 
 `tests/benches.test` runs the same decks with plain ngspice on the schematic
-netlists at tt, 27 C and 1.2 V and compares each pair's gm with the model's
-own gm of one finger of device A times its fingers.
+netlists at tt, 27 C and 1.2 V, and compares the gm of each pair with the
+model's gm of one finger of device A times its fingers. The figures below
+are from that test in `make test` at commit 782c78c.
 
 | Cell | Bench gm | Model gm | gm/Id |
 |---|---|---|---|
@@ -158,10 +162,13 @@ input common-mode window of a block that uses the pair. These are from the
 | fs, 125 C | 0.228 / 0.292 V | 0.151 / 0.206 V | 0.460 / 0.510 V |
 | sf, 125 C | 0.462 / 0.531 V | 0.406 / 0.466 V | 0.405 / 0.454 V |
 
-The OTA pair's VSG spreads over 0.50 V at 1.1 V, which is why the OTA must
-make its own common mode from a replica. The gate-source voltages rise with
-the supply because each bulk sits on a rail while the sources move with the
-gates. Note that the NMOS pair is slowest at fs and the PMOS pairs at sf.
+The VSG of the OTA pair spreads over about 0.50 V at 1.1 V, which is why
+the OTA must make its own common mode from a replica. The gate-source
+voltages rise with the supply because each bulk sits on a rail while the
+sources move with the gates. Note that the NMOS pair is slowest at fs and the
+PMOS pairs at sf, because the kit's fs parameters raise the nfet_01v8_lvt
+threshold (by 27 mV) and lower its mobility, and do the opposite to the
+pfet_01v8_lvt.
 
 ### Wiring
 
