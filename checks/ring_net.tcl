@@ -51,11 +51,12 @@ proc ring_net::judge {text port} {
 }
 
 proc ring_net::run {gds cell port} {
+    # clear the last extraction first, so that no test judges a stale one
+    set work [file join build ring_net $cell]
+    file delete -force $work
     if {![file readable $gds]} {
         return [list "no layout at $gds"]
     }
-    set work [file join build ring_net $cell]
-    file delete -force $work
     file mkdir $work
     set here [pwd]
     cd $work

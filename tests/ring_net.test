@@ -46,5 +46,15 @@ test ring-empty "an empty extraction" \
     -body {judge_file $root/tests/cases/ring_empty.ext b} -result {empty extraction}
 test ring-missing "a layout that was not built" \
     -body {join [ring_net::run $root/build/nokit/none.gds none b] \n} -match glob -result "no layout at *"
+test ring-stale "a missing layout also clears the last extraction" -body {
+    set here [pwd]
+    cd [makeDirectory stale]
+    file mkdir build/ring_net/none
+    close [open build/ring_net/none/none.ext w]
+    set problems [ring_net::run nokit.gds none b]
+    set left [file exists build/ring_net/none/none.ext]
+    cd $here
+    list $problems $left
+} -result {{{no layout at nokit.gds}} 0}
 
 cleanupTests
