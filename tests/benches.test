@@ -1,9 +1,9 @@
 package require tcltest
 namespace import ::tcltest::*
 
-# Second simulations of the pair benches' measurements, with plain ngspice on
+# Second simulations of the pair bench's measurements, with plain ngspice on
 # the schematic netlists at tt, 27 C, 1.2 V and no mismatch. They need the
-# bench decks and schematics that make views writes into build/.
+# bench deck and schematics that make views writes into build/.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [makeDirectory bench_runs]
@@ -64,7 +64,7 @@ proc near {value expected tolerance} {
 foreach {tag cell fingers model cm} $pairs {
     foreach {name step} {plus 0.003 minus -0.003} {
         test offset-$name-$tag "gate A of $cell moved by $step V" -body {
-            set figures [run_bench dp_offset [list "Vga_$tag ga_$tag $cm 0" "Vga_$tag ga_$tag $cm $step"] ""]
+            set figures [run_bench dp [list "Vga_$tag ga_$tag $cm 0" "Vga_$tag ga_$tag $cm $step"] ""]
             puts "offset-$name-$tag: $figures"
             set others {}
             foreach {other - - - -} $pairs {
@@ -81,13 +81,13 @@ foreach {tag cell fingers model cm} $pairs {
 # print no figure for that pair, and still measure the others
 
 test offset-beyond-sweep-low "gate A of the first pair 65 mV down" -body {
-    set figures [run_bench dp_offset {"Vga_p_w6 ga_p_w6 cmp 0" "Vga_p_w6 ga_p_w6 cmp -0.065"} ""]
+    set figures [run_bench dp {"Vga_p_w6 ga_p_w6 cmp 0" "Vga_p_w6 ga_p_w6 cmp -0.065"} ""]
     puts "offset-beyond-sweep-low: $figures"
     list [dict exists $figures vos_p_w6_mv] [dict exists $figures vos_p_w2_mv] \
         [dict exists $figures vos_n_w3_mv]
 } -result {0 1 1}
 test offset-beyond-sweep-high "gate A of the last pair 65 mV up" -body {
-    set figures [run_bench dp_offset {"Vga_n_w3 ga_n_w3 cmn 0" "Vga_n_w3 ga_n_w3 cmn 0.065"} ""]
+    set figures [run_bench dp {"Vga_n_w3 ga_n_w3 cmn 0" "Vga_n_w3 ga_n_w3 cmn 0.065"} ""]
     puts "offset-beyond-sweep-high: $figures"
     list [dict exists $figures vos_p_w6_mv] [dict exists $figures vos_p_w2_mv] \
         [dict exists $figures vos_n_w3_mv]
@@ -99,7 +99,7 @@ test offset-beyond-sweep-high "gate A of the last pair 65 mV up" -body {
 foreach {tag cell fingers model cm} $pairs {
     test gm-device-$tag "gm of $cell matches the model's gm of device A" -body {
         set probe "op\nlet gm_model_us = $fingers * 1e6 * @m.x$tag.xma1.msky130_fd_pr__$model\[gm\]\nprint gm_model_us"
-        set figures [run_bench dp_bias {} $probe]
+        set figures [run_bench dp {} $probe]
         puts "gm-device-$tag: $figures"
         set bench [dict get $figures gm_${tag}_us]
         set model [dict get $figures gm_model_us]

@@ -81,6 +81,22 @@ C {lab_pin.sym} 1350 270 0 0 {name=p43 lab=gb_n_w3}
 C {lab_pin.sym} 1350 330 0 0 {name=p44 lab=cmn}
 C {code_shown.sym} -420 620 0 0 {name=control only_toplevel=true value="
 .control
+dc Vgb_p_w6 -0.06 0.06 0.0001
+let idiff_p_w6 = i(Vda_p_w6) - i(Vdb_p_w6)
+meas dc bal_p_w6 when idiff_p_w6=0
+let vos_p_w6_mv = bal_p_w6 * 1000
+print vos_p_w6_mv
+dc Vgb_p_w2 -0.06 0.06 0.0001
+let idiff_p_w2 = i(Vda_p_w2) - i(Vdb_p_w2)
+meas dc bal_p_w2 when idiff_p_w2=0
+let vos_p_w2_mv = bal_p_w2 * 1000
+print vos_p_w2_mv
+dc Vgb_n_w3 -0.06 0.06 0.0001
+let idiff_n_w3 = i(Vda_n_w3) - i(Vdb_n_w3)
+meas dc bal_n_w3 when idiff_n_w3=0
+let vos_n_w3_mv = bal_n_w3 * 1000
+print vos_n_w3_mv
+
 dc Vgb_p_w6 -0.001 0.001 0.0005
 let idiff_p_w6 = i(Vda_p_w6) - i(Vdb_p_w6)
 let gm_p_w6_us = abs(deriv(idiff_p_w6)[2]) * 1e6
