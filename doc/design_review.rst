@@ -17,7 +17,7 @@ pair, which a schematic study of both forms then replaced with the NMOS form
 (PS1 in the plan's review). Their findings are kept as they were found.
 
 At present only the ``guard_ring`` and ``diffpair`` primitives are drawn, and
-``signoff`` runs DRC, LVS and extraction on them and an offset and a gm bench
+``signoff`` runs DRC, LVS and extraction on them and a bench of offset and gm
 on every pair variant (``doc/prims.md``). The OTA, its benches, the planted
 faults and the guard-ring rule check do not exist yet. A test that is not
 built is named below together with its row in ``signoff/pending``, and it
@@ -53,7 +53,7 @@ or kept with a written reason, and no requirement was eased.
      - A ``vcm`` study bench at the four worst crossings at 1.1 V printing pair
        and tail VDS minus VDSsat, and the gain and UGF rows at all 45
        crossings. Not built yet, listed in ``signoff/pending`` as
-       ``unbuilt:chopper_ota``. The primitives' ``dp_bias`` bench prints the
+       ``unbuilt:chopper_ota``. The primitives' ``dp`` bench prints the
        OTA pair's VSG at 1 uA over 30 crossings (0.228 V at fs, 125 C to
        0.723 V at sf, -40 C, both at 1.1 V), which feeds the replica design
        but does not test ``vcm``.

@@ -78,15 +78,14 @@ one that must catch it.
 
 ## Characterisation of the pairs
 
-Every pair variant sits in the same two benches, `xschem/tb_dp_offset.sch`
-and `xschem/tb_dp_bias.sch`, each pair with its own ideal 2 uA tail, so each
-device carries 1 uA. The PMOS pairs have their drains held at 0 V and their
-gates at 0.2 V. The NMOS pair is biased as their mirror image, with its drains
-held at VDD and its gates 0.2 V below VDD. The offset bench sweeps gate B of
-one pair at a time and reads the gate B voltage, relative to gate A, at which
-the drain currents are equal. The gm bench reads the slope of the drain
-current difference over a 2 mV sweep of gate B. Both run on the extracted
-netlists.
+Every pair variant sits in one testbench, `xschem/tb_dp.sch`, each pair with
+its own ideal 2 uA tail, so each device carries 1 uA. The PMOS pairs have
+their drains held at 0 V and their gates at 0.2 V. The NMOS pair is biased
+as their mirror image, with its drains held at VDD and its gates 0.2 V below
+VDD. For the offset, the bench sweeps gate B of one pair at a time and reads
+the gate B voltage, relative to gate A, at which the drain currents are
+equal. For gm, it reads the slope of the drain current difference over a 2
+mV sweep of gate B. It runs on the extracted netlists.
 
 | Row | Figure | Limit | Result | Where |
 |---|---|---|---|---|
@@ -98,7 +97,7 @@ netlists.
 | `gm_n_w3_l1` | gm of one device, worst of 30 crossings | at least 10 uS | 19.64 uS | ss, 125 C, 1.1 V |
 
 The results were made by the `signoff run signoff/prims.toml` of `make test`
-at commit 663d39b. The other tails are -4.85, 17.97 and -5.75 mV.
+at commit 8f3054a. The other tails are -4.85, 17.97 and -5.75 mV.
 
 ### Offset against Pelgrom
 
@@ -114,13 +113,12 @@ nfet_01v8_lvt. The hand value of a pair's 3 sigma is therefore
 | `diffpair_n_w3_l1_nf4` | 12 | 6.68 mV | 6.06 mV | 6.65 mV | 8.7 mV |
 
 The 30-sample column comes from the `make test` run above, and the
-300-sample column from `signoff sim signoff/prims.toml dp_offset --samples
-300` at commit 782c78c, whose benches and cells are the same. Both are
-3 sigma about the mean, half the distance between the two tails that
-signoff prints. The 30 samples of the
-small PMOS pair read 20 % under Pelgrom, which is 1.5 times the 13 %
-standard error of a sigma from 30 samples. With 300 samples every pair lies
-within 6 % of its hand value.
+300-sample column from `signoff sim signoff/prims.toml dp --samples 300` at
+the same commit. Both are 3 sigma about the mean, half the distance between
+the two tails that signoff prints. The 30 samples of the small PMOS pair
+read 20 % under Pelgrom, which is 1.5 times the 13 % standard error of a
+sigma from 30 samples. With 300 samples every pair lies within 6 % of its
+hand value.
 
 The limit of the OTA pair is the share of the OTA's offset budget that we
 give its input pair. The other pairs have no block budget yet, and their
@@ -139,7 +137,7 @@ strong. Each pair's gm is lowest at 125 C, where UT is largest.
 `tests/benches.test` runs the same decks with plain ngspice on the schematic
 netlists at tt, 27 C and 1.2 V, and compares the gm of each pair with the
 model's gm of one finger of device A times its fingers. The figures below
-are from that test in `make test` at commit 782c78c.
+are from that test in `make test` at commit 8f3054a.
 
 | Cell | Bench gm | Model gm | gm/Id |
 |---|---|---|---|
@@ -150,9 +148,9 @@ are from that test in `make test` at commit 782c78c.
 All three sit below the 29 /V of deep weak inversion (n of 1.3), in
 moderate inversion at 1 uA.
 
-The gm bench also prints each pair's gate-to-source voltage, which sets the
-input common-mode window of a block that uses the pair. These are from the
-`signoff sim signoff/prims.toml dp_bias` run at commit 782c78c.
+The bench also prints each pair's gate-to-source voltage, which sets the
+input common-mode window of a block that uses the pair. These are from
+`signoff sim signoff/prims.toml dp` at commit 8f3054a.
 
 | Crossing | OTA pair VSG, 1.1 / 1.5 V | small PMOS VSG, 1.1 / 1.5 V | NMOS VGS, 1.1 / 1.5 V |
 |---|---|---|---|
