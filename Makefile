@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 GENERATORS := $(wildcard prims/*.tcl)
 BENCHES := $(patsubst xschem/tb_%.sch,build/benches/%.spice,$(wildcard xschem/tb_*.sch))
 
-.PHONY: all views layout schematics benches rings signoff test unit clean
+.PHONY: all views layout schematics benches rings ring-rule signoff test unit clean
 
 all: views rings signoff
 
@@ -47,6 +47,10 @@ rings: layout
 	$(MAGIC) checks/run_ring_net.tcl </dev/null >build/rings.log 2>&1; \
 	    status=$$?; grep -E 'ring_net' build/rings.log; exit $$status
 
+# every transistor of every cell in a closed tap ring of its own type
+ring-rule: layout schematics
+	tclsh checks/run_guard_ring_rule.tcl build
+
 signoff: views
 	signoff run signoff/prims.toml -j $(JOBS)
 
@@ -56,6 +60,7 @@ signoff: views
 unit: views
 	@status=0; \
 	$(MAKE) --no-print-directory rings || status=1; \
+	$(MAKE) --no-print-directory ring-rule || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	exit $$status
 

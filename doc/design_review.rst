@@ -16,12 +16,14 @@ The first and second reviews below read an earlier plan with a PMOS input
 pair, which a schematic study of both forms then replaced with the NMOS form
 (PS1 in the plan's review). Their findings are kept as they were found.
 
-At present only the ``guard_ring`` and ``diffpair`` primitives are drawn, and
-``signoff`` runs DRC, LVS and extraction on them and a bench of offset and gm
-on every pair variant (``doc/prims.md``). The OTA, its benches, the planted
-faults and the guard-ring rule check do not exist yet. A test that is not
-built is named below together with its row in ``signoff/pending``, and it
-covers nothing until it runs.
+At present the ``guard_ring``, ``diffpair`` and ``mirror`` primitives are
+drawn (the mirror without its cascode row), and ``signoff`` runs DRC, LVS and
+extraction on them, a bench of offset and gm on every pair variant and a
+bench of the copy ratio of every mirror (``doc/prims.md``). The guard-ring
+rule check runs on every built cell. The OTA, its benches and the planted
+faults of the specification do not exist yet. A test that is not built is
+named below together with its row in ``signoff/pending``, and it covers
+nothing until it runs.
 
 First review
 ------------
@@ -95,10 +97,11 @@ or kept with a written reason, and no requirement was eased.
        or pfet_01v8_lvt) with its own drains, and a no-diode mode. ``chopper``
        gets cross, steer and single modes with transmission gates.
      - LVS of every new variant on its own, and a check that the OTA's layout
-       script places only library variants. Not built yet, listed as
-       ``unbuilt:mirror``, ``unbuilt:chopper`` and ``unbuilt:chopper_ota``.
-       The DRC and LVS runs of ``guard_ring`` and ``diffpair`` do not touch
-       this case.
+       script places only library variants. The ``mirror`` is drawn without
+       its cascode row and no-diode input, and its five variants pass DRC
+       and LVS on their own. The cascode row, the ``chopper`` and the OTA
+       are not built yet, listed as ``unbuilt:mirror_cascode``,
+       ``unbuilt:chopper`` and ``unbuilt:chopper_ota``.
    * - DR5
      - A mis-size of both 1:4 copies passes the gain row, and LVS too when one
        variant table feeds both views. With {1 3} in the table the gain stays
@@ -111,7 +114,13 @@ or kept with a written reason, and no requirement was eased.
        copy-ratio row (3.9 to 4.1) is added. The even mis-size stays a listed
        miss of the gain row.
      - A fault with the table patched to {1 3}, which must fail ``lvs`` and the
-       copy-ratio row. Not built yet, listed as ``unbuilt:fault_extra_cases``.
+       copy-ratio row. At the primitive level ``signoff/prims.toml`` holds
+       the copy ratio of the OTA's load mirror between 3.9 and 4.1 at every
+       corner and crossing, and its fault ``load_mirror_1to3`` enters that
+       mirror as 1:3 in the table. Layout and schematic then still agree,
+       and the copy-ratio row must fail. The block's own fault, whose LVS
+       compares the xschem schematic, is not built yet, listed as
+       ``unbuilt:fault_extra_cases``.
    * - DR6
      - Whether a shorted switch is caught depends on which one. In an
        ideal-switch model of the rejection bench the nominal figure is 88 dB.

@@ -39,6 +39,7 @@ proc build {out wanted} {
 if {[catch {
     source [file join $here guard_ring.tcl]
     source [file join $here diffpair.tcl]
+    source [file join $here mirror.tcl]
     file mkdir $out
     build $out $wanted
 } failed]} {

@@ -32,10 +32,13 @@ namespace eval prims {
         min_ring 0.29 \
     ]
 
-    # device name -> Magic layers
+    # device name -> Magic layers and length range
+    # The native has model bins from 0.5 to 0.9 um only, and no drawing yet,
+    # because no primitive places it so far.
     variable devices [dict create \
         nfet_01v8_lvt {gate nfetlvt diff ndiff contact ndc polarity n min_l 0.35} \
         pfet_01v8_lvt {gate pfetlvt diff pdiff contact pdc polarity p min_l 0.35} \
+        nfet_03v3_nvt {polarity n min_l 0.5 max_l 0.9 native 1} \
     ]
 }
 
@@ -179,6 +182,16 @@ proc prims::require_device {primitive parameters key allowed} {
         fail $primitive $key "= '$value' is not one of: [join $allowed {, }]"
     }
     return [dict get $devices $value]
+}
+
+# Gate length within the device's model range
+proc prims::require_length {primitive parameters key device} {
+    set info [dict get $prims::devices $device]
+    set value [require_number $primitive $parameters $key [dict get $info min_l]]
+    if {[dict exists $info max_l] && $value > [dict get $info max_l] + 1e-9} {
+        fail $primitive $key "= $value is above the maximum of [dict get $info max_l] um for $device"
+    }
+    return $value
 }
 
 proc prims::require_name {primitive parameters key} {

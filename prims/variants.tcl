@@ -11,3 +11,14 @@ variant diffpair_p_w6_l1p5_nf8      diffpair    {device pfet_01v8_lvt w 6 l 1.5 
 
 variant diffpair_p_w2_l0p5_nf4      diffpair    {device pfet_01v8_lvt w 2 l 0.5 fingers 4 pattern ABBA dummies 1 bulk vdd}
 variant diffpair_n_w3_l1_nf4        diffpair    {device nfet_01v8_lvt w 3 l 1 fingers 4 pattern ABBA dummies 2 bulk vss}
+
+# OTA loads with their 1:4 copies, 6.4/1.5 um a unit
+variant mirror_p_1to4_w6p4_l1p5     mirror      {device pfet_01v8_lvt w 3.2 l 1.5 fingers 2 ratio {1 4} dummies 2 bulk vdd}
+
+variant mirror_p_1to4_w2_l0p5       mirror      {device pfet_01v8_lvt w 1 l 0.5 fingers 2 ratio {1 4} dummies 1 bulk vdd}
+
+# OTA output mirror, 18/3 um a unit
+variant mirror_n_1to1_w18_l3        mirror      {device nfet_01v8_lvt w 4.5 l 3 fingers 4 ratio {1 1} dummies 2 bulk vss}
+
+variant mirror_n_1to4_w2_l2         mirror      {device nfet_01v8_lvt w 1 l 2 fingers 2 ratio {1 4} dummies 1 bulk vss}
+variant mirror_n_1to1to4_w2_l1      mirror      {device nfet_01v8_lvt w 0.5 l 1 fingers 4 ratio {1 1 4} dummies 1 bulk vss}

@@ -7,6 +7,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here guard_ring.tcl]
 source [file join $here diffpair.tcl]
+source [file join $here mirror.tcl]
 
 namespace eval spice {}
 
@@ -33,6 +34,25 @@ proc spice::diffpair {cell parameters} {
     }
     set count [expr {2 * $dummies * [llength $pattern]}]
     for {set i 1} {$i <= $count} {incr i} {
+        lappend lines [device_line MD$i s $bulk s $bulk $device $w $l]
+    }
+    lappend lines ".ends"
+    return $lines
+}
+
+# Every finger of the input and of each output is a device; the dummies sit
+# on the source with their gates on the bulk.
+proc spice::mirror {cell parameters} {
+    set parameters [mirror::check $parameters]
+    dict with parameters {}
+    set nets [mirror::drains $ratio]
+    set lines [list ".subckt $cell [join $nets] s $bulk"]
+    foreach net $nets entry $ratio {
+        for {set i 1} {$i <= $entry * $fingers} {incr i} {
+            lappend lines [device_line "M[string toupper $net]_$i" $net in s $bulk $device $w $l]
+        }
+    }
+    for {set i 1} {$i <= 2 * $dummies} {incr i} {
         lappend lines [device_line MD$i s $bulk s $bulk $device $w $l]
     }
     lappend lines ".ends"

@@ -31,6 +31,22 @@ test writer-ring "a lone ring has its port and no device" \
         set text [netlist guard_ring_p_6x4]
         list [count {^\.subckt guard_ring_p_6x4 b$} $text] [count {^X} $text]
     } -result {1 0}
+test writer-mirror-ports "the 1:1:4 mirror's ports in its symbol's order" \
+    -body {regexp -line {^\.subckt \S+ (.*)$} [netlist mirror_n_1to1to4_w2_l1] -> ports; set ports} \
+    -result {in out1 out2 s vss}
+test writer-mirror-fingers "the OTA load: two input fingers, eight output fingers, two dummies at each end" \
+    -body {
+        set text [netlist mirror_p_1to4_w6p4_l1p5]
+        list [count {^XMIN_\d+ in in s vdd sky130_fd_pr__pfet_01v8_lvt W=3.2 L=1.5$} $text] \
+             [count {^XMOUT1_\d+ out1 in s vdd sky130_fd_pr__pfet_01v8_lvt W=3.2 L=1.5$} $text] \
+             [count {^XMD\d+ s vdd s vdd } $text] [count {^X} $text]
+    } -result {2 8 4 14}
+test writer-mirror-two-outputs "the 1:1:4 mirror's fingers by output" \
+    -body {
+        set text [netlist mirror_n_1to1to4_w2_l1]
+        list [count {^XMIN_\d+ in in s vss } $text] [count {^XMOUT1_\d+ out1 in s vss } $text] \
+             [count {^XMOUT2_\d+ out2 in s vss } $text]
+    } -result {4 4 16}
 test writer-usage "the writer without an output folder" \
     -body {catch {exec tclsh $::root/prims/write_spice.tcl} message; set message} \
     -match glob -result "usage:*"

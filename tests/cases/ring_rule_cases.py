@@ -1,0 +1,184 @@
+# Case layouts for tests/guard_ring_rule.test, drawn into the folder given.
+
+import os
+import sys
+
+import klayout.db as db
+
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+NWELL = (64, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+
+IMPLANT_MARGIN = 0.125
+WELL_MARGIN = 0.18
+RING_WIDTH = 0.34
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(db.DBox(x0, y0, x1, y1))
+
+    def grown(self, layer, x0, y0, x1, y1, margin):
+        self.rect(layer, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+    def write(self, folder):
+        self.layout.write(os.path.join(folder, self.name + ".gds"))
+
+
+# Transistor with its diffusion at x, y: 1.0 um long, 0.6 um wide, one gate
+def transistor(case, kind, x, y, implant=True):
+    case.rect(DIFF, x, y, x + 1.0, y + 0.6)
+    case.rect(POLY, x + 0.35, y - 0.15, x + 0.65, y + 0.75)
+    if implant:
+        case.grown(NSDM if kind == "n" else PSDM, x, y, x + 1.0, y + 0.6, IMPLANT_MARGIN)
+    if kind == "p":
+        case.grown(NWELL, x, y, x + 1.0, y + 0.6, WELL_MARGIN)
+
+
+# Tap ring with its inner edge 0.6 um from the diffusion at x, y. A gap is cut
+# out of the lower side from its middle to the right, so an odd gap in grid
+# steps is not rounded when the halves snap to the 1 nm database unit. The
+# n-well covers the ring and its inside (well="full"), the ring only
+# (well="sides") or nothing (well="none"), by default full for an n+ ring.
+def ring(case, kind, x, y, gap=0.0, well=None):
+    if well is None:
+        well = "full" if kind == "n" else "none"
+    x0, y0 = x - 0.6, y - 0.6
+    x1, y1 = x + 1.6, y + 1.2
+    ox0, oy0 = x0 - RING_WIDTH, y0 - RING_WIDTH
+    ox1, oy1 = x1 + RING_WIDTH, y1 + RING_WIDTH
+    middle = (x0 + x1) / 2
+    sides = [
+        (ox0, y1, ox1, oy1),
+        (ox0, y0, x0, y1),
+        (x1, y0, ox1, y1),
+    ]
+    if gap:
+        sides += [(ox0, oy0, middle, y0), (middle + gap, oy0, ox1, y0)]
+    else:
+        sides.append((ox0, oy0, ox1, y0))
+    implant = PSDM if kind == "p" else NSDM
+    for side in sides:
+        case.rect(TAP, *side)
+        case.grown(implant, *side, IMPLANT_MARGIN)
+        if well == "sides":
+            case.grown(NWELL, *side, WELL_MARGIN)
+    if well == "full":
+        case.grown(NWELL, ox0, oy0, ox1, oy1, WELL_MARGIN)
+
+
+def cases():
+    drawn = []
+
+    def case(name):
+        drawn.append(Case(name))
+        return drawn[-1]
+
+    # closed rings
+    nmos = case("nmos_closed")
+    transistor(nmos, "n", 0, 0)
+    ring(nmos, "p", 0, 0)
+    pmos = case("pmos_closed")
+    transistor(pmos, "p", 0, 0)
+    ring(pmos, "n", 0, 0)
+
+    # gaps
+    grid = case("nmos_gap_grid")
+    transistor(grid, "n", 0, 0)
+    ring(grid, "p", 0, 0, gap=0.005)
+    wide = case("nmos_gap_wide")
+    transistor(wide, "n", 0, 0)
+    ring(wide, "p", 0, 0, gap=0.5)
+    pmos_gap = case("pmos_gap")
+    transistor(pmos_gap, "p", 0, 0)
+    ring(pmos_gap, "n", 0, 0, gap=0.3)
+
+    # missing rings
+    alone = case("nmos_no_ring")
+    transistor(alone, "n", 0, 0)
+    elsewhere = case("nmos_ring_elsewhere")
+    transistor(elsewhere, "n", 0, 0)
+    ring(elsewhere, "p", 0, 0)
+    transistor(elsewhere, "n", 4, 0)
+
+    # wrong type
+    in_n = case("nmos_in_n_ring")
+    transistor(in_n, "n", 0, 0)
+    ring(in_n, "n", 0, 0, well="sides")
+    in_p = case("pmos_in_p_ring")
+    transistor(in_p, "p", 0, 0)
+    ring(in_p, "p", 0, 0)
+    n_tap = case("nmos_in_n_tap")
+    transistor(n_tap, "n", 0, 0)
+    ring(n_tap, "n", 0, 0, well="none")
+    p_tap = case("pmos_in_p_tap")
+    transistor(p_tap, "p", 0, 0)
+    ring(p_tap, "p", 0, 0, well="full")
+    no_well = case("pmos_ring_outside_well")
+    transistor(no_well, "p", 0, 0)
+    ring(no_well, "n", 0, 0, well="none")
+
+    # two devices with unequal gaps, in both orders
+    for name, gaps in (("two_gaps_wide_right", (0.3, 0.8)), ("two_gaps_wide_left", (0.8, 0.3))):
+        pair = case(name)
+        for x, gap in zip((0, 5), gaps):
+            transistor(pair, "n", x, 0)
+            ring(pair, "p", x, 0, gap=gap)
+
+    # placed cells, one turned and one without a ring
+    placed = case("hierarchy")
+    unit = Case("unit")
+    transistor(unit, "n", 0, 0)
+    ring(unit, "p", 0, 0)
+    bare = Case("bare")
+    transistor(bare, "n", 0, 0)
+    for child, transform in ((unit, db.DCplxTrans(1, 0, False, 0, 0)),
+                             (unit, db.DCplxTrans(1, 90, False, 10, 0)),
+                             (bare, db.DCplxTrans(1, 0, False, 0, 6))):
+        target = placed.layout.cell(child.name)
+        if target is None:
+            target = placed.layout.create_cell(child.name)
+            target.copy_shapes(child.cell)
+        placed.cell.insert(db.DCellInstArray(target.cell_index(), transform))
+
+    # unreadable or unclassified layouts
+    case("no_top")
+    drawn[-1].layout.delete_cell(drawn[-1].cell.cell_index())
+    two = case("two_tops")
+    transistor(two, "n", 0, 0)
+    ring(two, "p", 0, 0)
+    other = two.layout.create_cell("second_top")
+    other.shapes(two.layout.layer(*DIFF)).insert(db.DBox(0, 0, 1, 1))
+    bare = case("no_implant")
+    transistor(bare, "n", 0, 0, implant=False)
+    ring(bare, "p", 0, 0)
+    return drawn
+
+
+def main():
+    folder = sys.argv[1]
+    os.makedirs(folder, exist_ok=True)
+    for case in cases():
+        case.write(folder)
+
+    # junk bytes, and a stream cut short
+    with open(os.path.join(folder, "garbled.gds"), "wb") as file:
+        file.write(bytes((index * 37 + 11) % 256 for index in range(600)))
+    with open(os.path.join(folder, "nmos_closed.gds"), "rb") as file:
+        stream = file.read()
+    with open(os.path.join(folder, "truncated.gds"), "wb") as file:
+        file.write(stream[:len(stream) // 2])
+
+
+if __name__ == "__main__":
+    main()

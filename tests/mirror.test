@@ -1,0 +1,128 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests magic_stubs.tcl]
+source [file join $root prims mirror.tcl]
+
+set unit {device pfet_01v8_lvt w 3.2 l 1.5 fingers 2 ratio {1 4} dummies 2 bulk vdd}
+
+# Draw with some parameters changed; returns the error text, or "drawn"
+proc try_mirror {args} {
+    stubs::reset
+    set parameters [dict replace $::unit {*}$args]
+    if {[catch {mirror test_mirror $parameters} message]} {
+        if {$::stubs::calls != 0} {
+            return "drew $::stubs::calls times before: $message"
+        }
+        return $message
+    }
+    return drawn
+}
+
+# Offset of each device's centroid from the row's centre, in finger pairs
+proc centroid_offsets {order} {
+    set centre [expr {([llength $order] - 1) / 2.0}]
+    set sums {}
+    set counts {}
+    for {set i 0} {$i < [llength $order]} {incr i} {
+        dict incr counts [lindex $order $i]
+        dict incr sums [lindex $order $i] $i
+    }
+    set offsets {}
+    foreach device [lsort -integer [dict keys $counts]] {
+        lappend offsets [expr {[dict get $sums $device] / double([dict get $counts $device]) - $centre}]
+    }
+    return $offsets
+}
+
+# ratio entries
+
+test mirror-ratio-zero "a ratio entry below 1 stops the generator" \
+    -body {try_mirror ratio {1 0}} -result "mirror: parameter 'ratio' entry 0 is below 1 unit"
+test mirror-ratio-input-zero "an input of no units" \
+    -body {try_mirror ratio {0 4}} -result "mirror: parameter 'ratio' entry 0 is below 1 unit"
+test mirror-ratio-fraction "a fractional entry" \
+    -body {try_mirror ratio {1 0.5}} -result "mirror: parameter 'ratio' entry '0.5' must be a whole number of units"
+test mirror-ratio-alone "an input with no output" \
+    -body {try_mirror ratio 1} -match glob -result "mirror: parameter 'ratio' = '1' must list the input and at least one output"
+test mirror-ratio-garbled "a ratio that is not a list" \
+    -body {try_mirror ratio "\{1 4"} -match glob -result "mirror: parameter 'ratio'*must list*"
+test mirror-ratio-one "1:1 of four-finger units is drawn" -body {try_mirror ratio {1 1} fingers 4} -result drawn
+test mirror-ratio-two-outputs "1:1:4 with four-finger units is drawn" \
+    -body {try_mirror ratio {1 1 4} fingers 4} -result drawn
+
+# fingers against the ratio
+
+test mirror-fingers-odd "a one-finger input cannot share its drain" \
+    -body {try_mirror fingers 1} -match glob -result "mirror: parameter 'fingers' = 1 gives 1 x 1 fingers*"
+test mirror-fingers-centre "two devices with an odd number of pairs" \
+    -body {try_mirror ratio {1 1 4}} -match glob -result "mirror: parameter 'fingers' = 2 leaves 2 devices with an odd number*"
+
+# lengths and widths at the limits
+
+test mirror-l-below "L just below 0.35 um" \
+    -body {try_mirror l 0.345} -match glob -result "mirror: parameter 'l' = 0.345 is below the minimum of 0.35 um"
+test mirror-l-at "L of 0.35 um is drawn" -body {try_mirror l 0.35} -result drawn
+test mirror-w-below "W just below 0.42 um" \
+    -body {try_mirror w 0.415} -match glob -result "mirror: parameter 'w' = 0.415 is below*"
+test mirror-w-at "W of 0.42 um is drawn" -body {try_mirror w 0.42} -result drawn
+
+# the native: its model range, then its place
+
+test mirror-native-short "a native L just below 0.5 um" \
+    -body {try_mirror device nfet_03v3_nvt l 0.495 bulk vss} \
+    -result "mirror: parameter 'l' = 0.495 is below the minimum of 0.5 um"
+test mirror-native-long "a native L just above 0.9 um" \
+    -body {try_mirror device nfet_03v3_nvt l 0.905 bulk vss} \
+    -result "mirror: parameter 'l' = 0.905 is above the maximum of 0.9 um for nfet_03v3_nvt"
+test mirror-native-diode "a native inside its range still cannot be the diode" \
+    -body {try_mirror device nfet_03v3_nvt l 0.9 bulk vss} -match glob \
+    -result "mirror: parameter 'device' = 'nfet_03v3_nvt' cannot be the diode of a mirror*"
+
+# other parameters
+
+test mirror-dummies-none "no dummies" \
+    -body {try_mirror dummies 0} -result "mirror: parameter 'dummies' = 0 is below the minimum of 1"
+test mirror-device-kit "a device of another kit" \
+    -body {try_mirror device nokit_pfet} -match glob -result "mirror: parameter 'device' = 'nokit_pfet' is not one of*"
+test mirror-bulk "a bulk that is not a net name" \
+    -body {try_mirror bulk VDD!} -result "mirror: parameter 'bulk' = 'VDD!' is not a net name"
+test mirror-missing "a missing parameter" \
+    -body {stubs::reset; catch {mirror t [dict remove $::unit ratio]} m; set m} \
+    -result "mirror: parameter 'ratio' is missing"
+test mirror-unknown "an unknown parameter" \
+    -body {try_mirror cascode nfet_03v3_nvt} -result "mirror: parameter 'cascode' is not a parameter of mirror"
+
+# placement
+
+test mirror-order-1to4 "1:4 puts the input's pair in the centre" \
+    -body {mirror::order {1 4}} -result {1 1 0 1 1}
+test mirror-order-4to1 "4:1 with the entries the other way round" \
+    -body {mirror::order {4 1}} -result {0 0 1 0 0}
+test mirror-order-1to1 "1:1 of two pairs each is ABBA" \
+    -body {mirror::order {2 2}} -result {0 1 1 0}
+test mirror-centroids "every shipped variant has every centroid at the centre" -body {
+    set offsets {}
+    foreach entry [prims::variants] {
+        lassign $entry cell primitive parameters
+        if {$primitive ne "mirror"} continue
+        set order [dict get [mirror::check $parameters] order]
+        foreach offset [centroid_offsets $order] {
+            if {abs($offset) > 1e-9} {
+                lappend offsets "$cell $offset"
+            }
+        }
+    }
+    set offsets
+} -result {}
+test mirror-centroids-odd "an uneven ratio whose counts differ in both orders" -body {
+    list [centroid_offsets [mirror::order {3 6}]] [centroid_offsets [mirror::order {6 3}]]
+} -result {{0.0 0.0} {0.0 0.0}}
+test mirror-counts "1:1:4 of four-finger units has 2, 2 and 8 pairs" -body {
+    set order [dict get [mirror::check [dict replace $::unit ratio {1 1 4} fingers 4]] order]
+    list [llength [lsearch -all $order 0]] [llength [lsearch -all $order 1]] \
+        [llength [lsearch -all $order 2]]
+} -result {2 2 8}
+
+cleanupTests

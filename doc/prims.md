@@ -1,4 +1,4 @@
-# Primitives: guard ring and common-centroid pair
+# Primitives: guard ring, common-centroid pair and current mirror
 
 ## Guard ring
 
@@ -52,6 +52,67 @@ spines at the right join every row's tracks of a net and carry the pins.
 The xschem symbol `xschem/diffpair.sym` takes the variant's cell name as its
 `cell` attribute and netlists the ports in the order of the table above.
 
+## Ratioed current mirror
+
+A mirror is one row of finger pairs. Two neighbouring fingers of the same
+device share a drain, and neighbouring pairs meet on the common source `s`,
+so no two devices ever share a drain region. The input is diode-connected:
+its drain and every gate in the row are the net `in`. Each ratio entry gives
+a device that number of units, and a unit is `fingers` fingers of width `w`.
+The OTA's load, for example, is `ratio {1 4}` with two fingers of 3.2 um a
+unit, which makes one pair of input fingers and four pairs of output fingers.
+
+The pairs are placed symmetrically about the centre of the row. The left
+half spreads every device as evenly as its count allows, the right half is
+its mirror image, and the one device with an odd number of pairs (if any)
+takes the centre, so every device's centroid is the row's centre. A ratio in
+which two devices have an odd number of pairs cannot be placed this way, and
+the generator refuses it and asks for more fingers a unit. The rows of the
+shipped variants read, pair by pair, with I the input and A and B the
+outputs:
+
+| Cell | Row, pair by pair |
+|---|---|
+| `mirror_p_1to4_w6p4_l1p5` | A A I A A |
+| `mirror_p_1to4_w2_l0p5` | A A I A A |
+| `mirror_n_1to1_w18_l3` | I A A I |
+| `mirror_n_1to4_w2_l2` | A A I A A |
+| `mirror_n_1to1to4_w2_l1` | B I B A B B B B A B I B |
+
+Dummy gates at both ends of the row sit on `s` with their gates tied to the
+ring, as in the pair. Below the row run metal2 tracks for `s` and each
+drain, one pitch apart, and above it the gate track. Metal1 spines at the
+right join the tracks and carry the pins, and the spine of `in` joins its
+drain track below the row to the gate track above it, which is the diode
+connection.
+
+| Port | Net |
+|---|---|
+| `in` | drain of the input and every gate |
+| `out1`, `out2`, ... | drain of each output, in the order of the ratio list |
+| `s` | common source |
+| bulk | the ring, named by the `bulk` parameter |
+
+| Parameter | Meaning | Limit |
+|---|---|---|
+| `device` | `nfet_01v8_lvt` or `pfet_01v8_lvt` | |
+| `w`, `l` | finger width and length (um) | w at least 0.42, l at least 0.35 |
+| `fingers` | fingers a unit | every device must get an even number of fingers |
+| `ratio` | units of the input, then of each output | whole numbers, at least 1, at least one output |
+| `dummies` | dummy gates at each end of the row | at least 1 |
+| `bulk` | name of the ring's port | |
+| `ring_w` | ring width, 0.34 um unless given | at least 0.29 |
+
+The generator also knows `nfet_03v3_nvt`, whose models cover L from 0.5 to
+0.9 um only, and refuses an L outside that range. A native in the range is
+still refused as a mirror device, because it conducts at VGS = 0 and its
+diode would not set a bias. The native is meant for the cascode row, which
+is not drawn yet.
+
+The xschem symbols `xschem/mirror.sym` (one output) and `xschem/mirror2.sym`
+(two outputs) take the cell name as their `cell` attribute, with the ports
+in the order of the table above.
+
 ## Variants
 
 | Cell | Device | W / L (um) | Fingers a device | Pattern | Gate a device (um2) | Area (um2) |
@@ -69,12 +130,70 @@ input pair's budgets as its limits. Its 72 um2 of gate a device keeps its
 share of the offset budget near 5.5 mV (3 sigma). Areas are the `area_um2`
 figures of `make test` at commit be1dc93.
 
+| Cell | Device | Unit W / L (um) | Fingers a unit | Ratio | Dummies an end | Use | Area (um2) |
+|---|---|---|---|---|---|---|---|
+| `mirror_p_1to4_w6p4_l1p5` | pfet_01v8_lvt | 6.4 / 1.5 | 2 | 1:4 | 2 | OTA load and its copy | 243.1 |
+| `mirror_p_1to4_w2_l0p5` | pfet_01v8_lvt | 2 / 0.5 | 2 | 1:4 | 1 | | 84.7 |
+| `mirror_n_1to1_w18_l3` | nfet_01v8_lvt | 18 / 3 | 4 | 1:1 | 2 | OTA output mirror | 412.3 |
+| `mirror_n_1to4_w2_l2` | nfet_01v8_lvt | 2 / 2 | 2 | 1:4 | 1 | | 187.8 |
+| `mirror_n_1to1to4_w2_l1` | nfet_01v8_lvt | 2 / 1 | 4 | 1:1:4 | 1 | | 231.8 |
+
+The mirror areas are the `area_um2` figures of `make test` at commit MIRRORCOMMIT.
+
 The two lone rings have no device, so signoff's LVS cannot compare them. They
 are listed as open `tool:` items in `signoff/pending`, and `make rings`
 extracts each with Magic and requires a single net on port `b` and no
 device. That check does not see a gap in a ring, because a ring with a gap is
-still one net. The guard-ring rule check, which is not written yet, is the
-one that must catch it.
+still one net.
+
+## Guard-ring rule check
+
+`checks/guard_ring_rule.py` (KLayout Python) requires every transistor of a
+layout to sit inside a closed tap ring of its own type: p+ tap in the
+substrate around an NMOS, n+ tap in the n-well around a PMOS. LVS cannot see
+a missing or broken ring as long as another ring still ties the same well or
+the substrate, so this check is the one that must. `make ring-rule` runs it
+on the GDS of every cell in the variant table, and `make test` runs it
+before the tests.
+
+A gate is poly over diffusion. It is an NMOS when it lies outside the n-well
+under nsdm, and a PMOS when it lies in the n-well under psdm, and any other
+gate fails the check. A device passes when the whole diffusion that holds
+its gate lies in a hole of one merged ring of its type. Otherwise we close
+the ring (size it up and back down in 1 nm steps) until it cuts the
+diffusion off from the outside, and report twice that sizing as the gap.
+The figure is never below the drawn gap and at most 0.002 um above it, and a
+gap past 5 um is reported as no ring. The limit is a closed ring, so a gap
+of one 5 nm grid step already fails. The check prints a line for each
+failing device with its type and gate location, then a PASS or FAIL line
+with the device count and the widest gap. It also counts the transistors in
+the cell's schematic and fails when the layout has another number of gates.
+
+| Cell | Devices | Widest gap |
+|---|---|---|
+| `guard_ring_p_6x4`, `guard_ring_n_6x4` | 0 | 0 |
+| `diffpair_p_w6_l1p5_nf8` | 20 | 0 |
+| `diffpair_p_w2_l0p5_nf4` | 10 | 0 |
+| `diffpair_n_w3_l1_nf4` | 12 | 0 |
+| `mirror_p_1to4_w6p4_l1p5` | 14 | 0 |
+| `mirror_p_1to4_w2_l0p5` | 12 | 0 |
+| `mirror_n_1to1_w18_l3` | 12 | 0 |
+| `mirror_n_1to4_w2_l2` | 12 | 0 |
+| `mirror_n_1to1to4_w2_l1` | 26 | 0 |
+
+These are from `make test` at commit MIRRORCOMMIT. The planted fault
+`tests/faults/ring_gap.patch` draws the top side of every ring in two pieces
+with a 1 um gap. Every cell stays DRC and LVS clean, and the check reads a
+widest gap of 1 um on every cell with devices. The lone rings enclose
+nothing, so the check passes them with a gap, and no check of ours sees a
+gap in a lone ring.
+
+The check does not see whether a ring is contacted or on the right net, or
+whether an n+ ring shares the n-well of the PMOS it encloses, which are left
+to LVS and `make rings`. One large ring around several devices passes, and
+an NMOS drawn where the schematic has a PMOS passes the count, because the
+count is a total. Sizing keeps square corners, so a diagonal gap at a corner
+is read as its larger x or y offset.
 
 ## Characterisation of the pairs
 
@@ -182,3 +301,68 @@ this wiring capacitance on each port:
 In the two-row pair the second row swaps the A and B tracks, so the two
 devices see the same track lengths, and what remains on the drains comes
 from the spines, which stand at different distances from the rows.
+
+## Characterisation of the mirrors
+
+Every mirror variant sits in one testbench, `xschem/tb_mirror.sch`, with an
+ideal reference current into its diode and every output drain held at the
+diode's voltage by a unity-gain VCVS through a 0 V source that reads the
+output current. The references are 2 uA for the OTA load (the branch
+current of the OTA), 8 uA for the OTA output mirror (the load's 1:4 copy)
+and 1 uA for the others. The bench prints each copy ratio, the diode's
+gate-source voltage and the diode's small-signal conductance, read over
+0.99 to 1.01 times the reference. It runs on the extracted netlists.
+
+| Row | Cell | Limit | Result over the 45 crossings |
+|---|---|---|---|
+| `copy_p_w6p4_l1p5` | `mirror_p_1to4_w6p4_l1p5` | 3.9 to 4.1 | 4.000 at every crossing |
+| `copy_p_w2_l0p5` | `mirror_p_1to4_w2_l0p5` | 3.9 to 4.1 | 4.000 at every crossing |
+| `copy_n_w18_l3` | `mirror_n_1to1_w18_l3` | 0.975 to 1.025 | 1.000 at every crossing |
+| `copy_n_w2_l2` | `mirror_n_1to4_w2_l2` | 3.9 to 4.1 | 4.000 at every crossing |
+| `copy_n_w2_l1_1` | `mirror_n_1to1to4_w2_l1` | 0.975 to 1.025 | 1.000 at every crossing |
+| `copy_n_w2_l1_2` | `mirror_n_1to1to4_w2_l1` | 3.9 to 4.1 | 4.000 at every crossing |
+
+The 45 crossings are the five corners at -40, 27 and 125 C and at 1.1, 1.2
+and 1.5 V. The results are from the `signoff run signoff/prims.toml` of
+`make test` at commit MIRRORCOMMIT. The limit of the OTA load comes from the
+OTA's copy-ratio row, and the other mirrors take the same 2.5 % window.
+
+Without mismatch every ratio is exact, because the units are identical, the
+dummies give every finger the same neighbours, and the bench holds each
+output at the diode's drain voltage. The rows therefore see a wrong unit
+count or size and a wrong connection, but no systematic error of the
+drawing. The fault `load_mirror_1to3` enters the OTA load as 1:3 in the
+variant table, and the row then reads 3 at all 45 crossings while LVS
+still passes, because layout and schematic both follow the table.
+
+### Mismatch of the copy
+
+With only a threshold shift in the models, a copy's error is gm/Id times
+the difference of the two devices' shifts, so its sigma is
+gm/Id x A_VT x sqrt(1/A_in + 1/A_out), with A the whole gate area of the
+input and of the output. The gm/Id below is the model's, of one input finger
+at the reference, printed by the `gdiode` tests of `tests/benches.test`.
+
+| Cell | Gate area, input / output (um2) | gm/Id | Pelgrom sigma of the ratio | 30 samples | 300 samples |
+|---|---|---|---|---|---|
+PELGROMROWS
+
+The samples come from `signoff sim signoff/prims.toml mirror --samples N`
+at tt, 27 C and 1.2 V, at commit MIRRORCOMMIT. A 3 sigma copy error of the
+OTA load is about 13 %, which the OTA's offset budget must carry (DR7 in
+`doc/design_review.rst`). The rows above do not bound it.
+
+### Diode voltage and conductance
+
+| Cell | Gate-source voltage, fewest to most (mV) | Conductance at tt, 27 C (uS) |
+|---|---|---|
+DIODEROWS
+
+The voltages are from the same `make test` run and do not move with the
+supply, because every source sits on a rail. The small PMOS mirror's diode
+has only 125 mV across it at fs, 125 C, where it sits in weak inversion.
+Its ratio still holds in the bench because the output drain follows the
+diode, but a copy at another drain voltage will see its output resistance.
+The conductance is the diode's gm + gds, which the `gdiode` tests compare
+with the model's at tt, 27 C, 1.2 V within 2 % (22.45 against 22.48 uS for
+the OTA load). It sets the pole at a mirror's diode node.
