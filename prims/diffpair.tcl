@@ -223,16 +223,11 @@ proc diffpair {cell parameters} {
             prims::via1_at $x $y
             lappend ys $y
         }
-        set y0 [expr {[tcl::mathfunc::min {*}$ys] - $spine_half}]
-        set y1 [expr {[tcl::mathfunc::max {*}$ys] + $spine_half}]
-        prims::rect metal1 [expr {$x - $spine_half}] $y0 [expr {$x + $spine_half}] $y1
-        prims::pin $net metal1 [expr {$x - $spine_half}] $y0 [expr {$x + $spine_half}] $y1
+        prims::spine $net $x $ys
         set x [expr {$x + [prims::rule spine_pitch]}]
     }
     set inner_right [expr {$x - [prims::rule spine_pitch] + $spine_half + 0.5}]
 
-    set outer [guard_ring::ring $ring_type -0.5 0 $inner_right $inner_top $ring_w]
-    lassign $outer x0 y0 x1 y1
-    prims::pin $bulk metal1 $x0 $y0 $x1 0
+    guard_ring::around $ring_type -0.5 0 $inner_right $inner_top $ring_w $bulk
     return $cell
 }

@@ -293,6 +293,15 @@ proc prims::via1_at {x y} {
         [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Metal1 spine at x over the global y of each of a net's tracks, with the pin
+proc prims::spine {net x ys} {
+    set half [expr {[rule spine] / 2.0}]
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - $half}]
+    set y1 [expr {[tcl::mathfunc::max {*}$ys] + $half}]
+    rect metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+    pin $net metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
 # Metal2 track centred at local y from x0 to x1
 proc prims::track {y x0 x1} {
     set half [expr {[rule track] / 2.0}]

@@ -72,13 +72,17 @@ proc guard_ring::ring {type x0 y0 x1 y1 width} {
     return [list $ox0 $oy0 $ox1 $oy1]
 }
 
+# Ring around a primitive's inner box, with its port on the lower side
+proc guard_ring::around {type x0 y0 x1 y1 width port} {
+    lassign [ring $type $x0 $y0 $x1 $y1 $width] ox0 oy0 ox1
+    prims::pin $port metal1 $ox0 $oy0 $ox1 $y0
+}
+
 proc guard_ring {cell parameters} {
     set parameters [guard_ring::check $parameters]
     dict with parameters {}
 
     prims::new_cell $cell
-    set outer [guard_ring::ring $type 0 0 $inner_w $inner_h $ring_w]
-    lassign $outer x0 y0 x1 y1
-    prims::pin b metal1 $x0 $y0 $x1 0
+    guard_ring::around $type 0 0 $inner_w $inner_h $ring_w b
     return $cell
 }
