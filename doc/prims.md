@@ -138,7 +138,7 @@ figures of `make test` at commit be1dc93.
 | `mirror_n_1to4_w2_l2` | nfet_01v8_lvt | 2 / 2 | 2 | 1:4 | 1 | | 187.8 |
 | `mirror_n_1to1to4_w2_l1` | nfet_01v8_lvt | 2 / 1 | 4 | 1:1:4 | 1 | | 231.8 |
 
-The mirror areas are the `area_um2` figures of `make test` at commit MIRRORCOMMIT.
+The mirror areas are the `area_um2` figures of `make test` at commit 7ab0c07.
 
 The two lone rings have no device, so signoff's LVS cannot compare them. They
 are listed as open `tool:` items in `signoff/pending`, and `make rings`
@@ -181,10 +181,11 @@ the cell's schematic and fails when the layout has another number of gates.
 | `mirror_n_1to4_w2_l2` | 12 | 0 |
 | `mirror_n_1to1to4_w2_l1` | 26 | 0 |
 
-These are from `make test` at commit MIRRORCOMMIT. The planted fault
+These are from `make test` at commit 7ab0c07. The planted fault
 `tests/faults/ring_gap.patch` draws the top side of every ring in two pieces
-with a 1 um gap. Every cell stays DRC and LVS clean, and the check reads a
-widest gap of 1 um on every cell with devices. The lone rings enclose
+with a 1 um gap. On a copy with that patch at commit f437301, `signoff run
+signoff/prims.toml --only drc,lvs` still passed every cell with devices,
+and the check read a widest gap of 1 um on each of them. The lone rings enclose
 nothing, so the check passes them with a gap, and no check of ours sees a
 gap in a lone ring.
 
@@ -315,16 +316,16 @@ gate-source voltage and the diode's small-signal conductance, read over
 
 | Row | Cell | Limit | Result over the 45 crossings |
 |---|---|---|---|
-| `copy_p_w6p4_l1p5` | `mirror_p_1to4_w6p4_l1p5` | 3.9 to 4.1 | 4.000 at every crossing |
-| `copy_p_w2_l0p5` | `mirror_p_1to4_w2_l0p5` | 3.9 to 4.1 | 4.000 at every crossing |
-| `copy_n_w18_l3` | `mirror_n_1to1_w18_l3` | 0.975 to 1.025 | 1.000 at every crossing |
-| `copy_n_w2_l2` | `mirror_n_1to4_w2_l2` | 3.9 to 4.1 | 4.000 at every crossing |
-| `copy_n_w2_l1_1` | `mirror_n_1to1to4_w2_l1` | 0.975 to 1.025 | 1.000 at every crossing |
-| `copy_n_w2_l1_2` | `mirror_n_1to1to4_w2_l1` | 3.9 to 4.1 | 4.000 at every crossing |
+| `copy_p_w6p4_l1p5` | `mirror_p_1to4_w6p4_l1p5` | 3.9 to 4.1 | 4 at every crossing |
+| `copy_p_w2_l0p5` | `mirror_p_1to4_w2_l0p5` | 3.9 to 4.1 | 4 at every crossing |
+| `copy_n_w18_l3` | `mirror_n_1to1_w18_l3` | 0.975 to 1.025 | 1 at every crossing |
+| `copy_n_w2_l2` | `mirror_n_1to4_w2_l2` | 3.9 to 4.1 | 4 at every crossing |
+| `copy_n_w2_l1_1` | `mirror_n_1to1to4_w2_l1` | 0.975 to 1.025 | 1 at every crossing |
+| `copy_n_w2_l1_2` | `mirror_n_1to1to4_w2_l1` | 3.9 to 4.1 | 4 at every crossing |
 
 The 45 crossings are the five corners at -40, 27 and 125 C and at 1.1, 1.2
 and 1.5 V. The results are from the `signoff run signoff/prims.toml` of
-`make test` at commit MIRRORCOMMIT. The limit of the OTA load comes from the
+`make test` at commit 7ab0c07. The limit of the OTA load comes from the
 OTA's copy-ratio row, and the other mirrors take the same 2.5 % window.
 
 Without mismatch every ratio is exact, because the units are identical, the
@@ -345,24 +346,38 @@ at the reference, printed by the `gdiode` tests of `tests/benches.test`.
 
 | Cell | Gate area, input / output (um2) | gm/Id | Pelgrom sigma of the ratio | 30 samples | 300 samples |
 |---|---|---|---|---|---|
-PELGROMROWS
+| `mirror_p_1to4_w6p4_l1p5` | 9.6 / 38.4 | 11.13 /V | 0.175 | 0.185 | 0.158 |
+| `mirror_p_1to4_w2_l0p5` | 1 / 4 | 12.45 /V | 0.607 | 0.626 | 0.536 |
+| `mirror_n_1to1_w18_l3` | 54 / 54 | 15.65 /V | 0.0164 | 0.0153 | 0.0159 |
+| `mirror_n_1to4_w2_l2` | 4 / 16 | 16.44 /V | 0.201 | 0.213 | 0.190 |
+| `mirror_n_1to1to4_w2_l1`, `out1` | 2 / 2 | 18.72 /V | 0.102 | 0.100 | 0.102 |
+| `mirror_n_1to1to4_w2_l1`, `out2` | 2 / 8 | 18.72 /V | 0.323 | 0.370 | 0.341 |
 
 The samples come from `signoff sim signoff/prims.toml mirror --samples N`
-at tt, 27 C and 1.2 V, at commit MIRRORCOMMIT. A 3 sigma copy error of the
-OTA load is about 13 %, which the OTA's offset budget must carry (DR7 in
-`doc/design_review.rst`). The rows above do not bound it.
+at tt, 27 C and 1.2 V, at commit 7ab0c07. Each column is the sigma of the
+ratio that signoff prints. The NMOS mirrors lie within 6 % of their
+hand values at 300 samples. Both PMOS mirrors read 10 to 12 % low, about
+2.5 standard errors, as the PMOS pairs also read 4 to 6 % low. A 3 sigma
+copy error of the OTA load is 12 to 13 %, which the OTA's offset budget
+must carry (DR7 in `doc/design_review.rst`). The rows above do not bound
+it.
 
 ### Diode voltage and conductance
 
-| Cell | Gate-source voltage, fewest to most (mV) | Conductance at tt, 27 C (uS) |
+| Cell | Gate-source voltage, lowest to highest (mV) | Conductance at tt, 27 C (uS) |
 |---|---|---|
-DIODEROWS
+| `mirror_p_1to4_w6p4_l1p5` | 276.6 (fs, 125 C) to 814.3 (sf, -40 C) | 22.45 |
+| `mirror_p_1to4_w2_l0p5` | 125.2 (fs, 125 C) to 688.3 (sf, -40 C) | 13.10 |
+| `mirror_n_1to1_w18_l3` | 453.9 (sf, 125 C) to 592.8 (fs, -40 C) | 125.9 |
+| `mirror_n_1to4_w2_l2` | 445.1 (sf, 125 C) to 607.1 (fs, -40 C) | 16.61 |
+| `mirror_n_1to1to4_w2_l1` | 409.9 (sf, 125 C) to 596.0 (fs, -40 C) | 18.95 |
 
 The voltages are from the same `make test` run and do not move with the
 supply, because every source sits on a rail. The small PMOS mirror's diode
-has only 125 mV across it at fs, 125 C, where it sits in weak inversion.
-Its ratio still holds in the bench because the output drain follows the
-diode, but a copy at another drain voltage will see its output resistance.
+has only 125 mV across it at fs, 125 C, less than four thermal voltages
+(137 mV at 125 C), so the diode itself is barely in saturation there. Its
+ratio still holds in the bench because the output drain follows the diode,
+but a copy held at another drain voltage will see its output resistance.
 The conductance is the diode's gm + gds, which the `gdiode` tests compare
 with the model's at tt, 27 C, 1.2 V within 2 % (22.45 against 22.48 uS for
 the OTA load). It sets the pole at a mirror's diode node.
