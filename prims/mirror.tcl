@@ -36,9 +36,10 @@ proc mirror::check {parameters} {
     set device [dict get $parameters device]
     prims::require_length mirror $parameters l $device
 
-    # A native conducts at VGS = 0, so its diode would not bias anything.
+    # A native conducts at VGS = 0, and at a mirror's current density its
+    # VGS can be negative, which a diode connection cannot hold.
     if {[dict exists $prims::devices $device native]} {
-        prims::fail mirror device "= '$device' cannot be the diode of a mirror, because a native conducts at VGS = 0"
+        prims::fail mirror device "= '$device' cannot be the diode of a mirror, because a native's VGS can be below zero"
     }
     prims::require_number mirror $parameters w [prims::rule min_w]
     prims::require_number mirror $parameters ring_w [prims::rule min_ring]

@@ -105,9 +105,10 @@ connection.
 
 The generator also knows `nfet_03v3_nvt`, whose models cover L from 0.5 to
 0.9 um only, and refuses an L outside that range. A native in the range is
-still refused as a mirror device, because it conducts at VGS = 0 and its
-diode would not set a bias. The native is meant for the cascode row, which
-is not drawn yet.
+still refused as a mirror device, because it conducts at VGS = 0 and its VGS
+at a mirror's current density can be negative, which a diode connection
+cannot hold. The native is meant for the cascode row, which is not drawn
+yet.
 
 The xschem symbols `xschem/mirror.sym` (one output) and `xschem/mirror2.sym`
 (two outputs) take the cell name as their `cell` attribute, with the ports
