@@ -31,7 +31,8 @@ primitive and its characterisation.
 ## Tools
 
 The build needs Magic, Netgen, xschem, ngspice, KLayout, tclsh, GNU make,
-patch and the sky130A kit under `$PDK_ROOT`. Sign-off needs `signoff`,
+patch, a Python with KLayout's `klayout` module (`$PYTHON_EXE`, else
+`python3`) and the sky130A kit under `$PDK_ROOT`. Sign-off needs `signoff`,
 the project's sign-off command, which runs DRC, LVS, extraction and the
 benches on the extracted netlists. Only its last line `SIGNOFF PASS` means
 signed off. `SIGNOFF OPEN` means that every failing item is listed in
@@ -41,7 +42,7 @@ not built yet.
 ## Use
 
     make         # build every layout, netlist and bench deck into build/, then run signoff
-    make test    # build, run the ring check and our own tests, then signoff; fails when anything fails
+    make test    # build, run the ring checks and our own tests, then signoff; fails when anything fails
 
 Nothing under `build/` is committed.
 
@@ -51,7 +52,7 @@ Nothing under `build/` is committed.
 |---|---|
 | `prims/` | generators, drawing helpers, the variant table and the schematic writer |
 | `xschem/` | symbols, testbench schematics and the xschemrc that loads the kit's |
-| `checks/` | our own checks (`ring_net.tcl` checks a lone guard ring's net) |
+| `checks/` | our own checks (`ring_net.tcl` checks a lone guard ring's net, `guard_ring_rule.py` requires every transistor to sit in a closed tap ring of its own type) |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | tcltest files, `cases/` for inputs we write, `fixtures/` for files from elsewhere |
 | `doc/` | the design review table and short reports |
