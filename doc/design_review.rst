@@ -100,7 +100,7 @@ or kept with a written reason, and no requirement was eased.
        script places only library variants. The ``mirror`` is drawn without
        its cascode row and no-diode input, and its five variants pass DRC
        and LVS on their own. The cascode row, the ``chopper`` and the OTA
-       are not built yet, listed as ``unbuilt:mirror_cascode``,
+       are not built yet, listed as ``unbuilt:mirror``,
        ``unbuilt:chopper`` and ``unbuilt:chopper_ota``.
    * - DR5
      - A mis-size of both 1:4 copies passes the gain row, and LVS too when one

@@ -29,7 +29,7 @@ proc diffpair::check {parameters} {
     prims::require_number diffpair $parameters ring_w [prims::rule min_ring]
     prims::require_count diffpair $parameters dummies 1
     prims::require_count diffpair $parameters fingers 2
-    prims::require_name diffpair $parameters bulk
+    prims::require_name diffpair $parameters bulk $diffpair::nets
 
     set pattern [dict get $parameters pattern]
     set rows [llength $pattern]
@@ -154,17 +154,7 @@ proc diffpair::draw_row {device w l row unit_fingers dummies ring_edge mirrored}
     }
 
     # dummy gates tied to the ring through li
-    set last [expr {[llength $gates] - 1}]
-    foreach group [list [list 0 [expr {$dummies - 1}]] \
-                       [list [expr {$last - $dummies + 1}] $last]] {
-        lassign $group g0 g1
-        set x [expr {([prims::gate_left $g0 $l] + [prims::gate_left $g1 $l] + $l) / 2.0}]
-        for {set g $g0} {$g <= $g1} {incr g} {
-            prims::gate_extend $l $g $dummy_contact
-        }
-        prims::gate_strap $l $g0 $g1 $x $dummy_contact
-        prims::rrect li [expr {$x - $half}] $dummy_contact [expr {$x + $half}] $ring_edge
-    }
+    prims::tie_dummies $l $dummies [llength $gates] $dummy_contact $ring_edge
 
     # track extents, global y
     set result {}

@@ -52,6 +52,12 @@ proc prims::grid {value} {
     return [expr {int(round($value * $scale))}]
 }
 
+# Micron value moved to the nearest grid point
+proc prims::snap {value} {
+    variable scale
+    return [expr {round($value * $scale) / double($scale)}]
+}
+
 # Paint in global microns
 proc prims::rect {layer x0 y0 x1 y1} {
     if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
@@ -194,10 +200,13 @@ proc prims::require_length {primitive parameters key device} {
     return $value
 }
 
-proc prims::require_name {primitive parameters key} {
+proc prims::require_name {primitive parameters key {taken {}}} {
     set value [dict get $parameters $key]
     if {![regexp {^[a-z][a-z0-9_]*$} $value]} {
         fail $primitive $key "= '$value' is not a net name"
+    }
+    if {$value in $taken} {
+        fail $primitive $key "= '$value' is already a port of $primitive"
     }
     return $value
 }
@@ -266,6 +275,23 @@ proc prims::gate_strap {l first last x y} {
         [expr {$x + $half}] [expr {$y + $half}]
     rrect li [expr {$x - $half - [rule li_extension]}] [expr {$y - $half}] \
         [expr {$x + $half + [rule li_extension]}] [expr {$y + $half}]
+}
+
+# The dummies at each end of a row of gates, strapped below the row at local
+# y and tied through li to the ring's centre line at local y edge. Each
+# contact is snapped to the grid, because an odd run of gates whose length is
+# an odd number of grid steps has its centre between two grid points.
+proc prims::tie_dummies {l dummies count y edge} {
+    set half [expr {[rule contact] / 2.0}]
+    foreach first [list 0 [expr {$count - $dummies}]] {
+        set last [expr {$first + $dummies - 1}]
+        set x [snap [expr {([gate_left $first $l] + [gate_left $last $l] + $l) / 2.0}]]
+        for {set g $first} {$g <= $last} {incr g} {
+            gate_extend $l $g $y
+        }
+        gate_strap $l $first $last $x $y
+        rrect li [expr {$x - $half}] $y [expr {$x + $half}] $edge
+    }
 }
 
 # Extend gate poly from the diffusion edge to a strap at local y

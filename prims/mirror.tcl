@@ -45,7 +45,6 @@ proc mirror::check {parameters} {
     prims::require_number mirror $parameters ring_w [prims::rule min_ring]
     prims::require_count mirror $parameters dummies 1
     set fingers [prims::require_count mirror $parameters fingers 1]
-    prims::require_name mirror $parameters bulk
 
     set ratio [dict get $parameters ratio]
     if {[catch {llength $ratio} entries] || $entries < 2} {
@@ -73,6 +72,7 @@ proc mirror::check {parameters} {
     if {$odd > 1} {
         prims::fail mirror fingers "= $fingers leaves $odd devices with an odd number of finger pairs, and only one can sit at the centre"
     }
+    prims::require_name mirror $parameters bulk [concat s [drains $ratio]]
     dict set parameters order [order $pairs]
     return $parameters
 }
@@ -177,17 +177,7 @@ proc mirror {cell parameters} {
     }
 
     # dummy gates tied to the ring through li
-    set last [expr {[llength $gates] - 1}]
-    foreach group [list [list 0 [expr {$dummies - 1}]] \
-                       [list [expr {$last - $dummies + 1}] $last]] {
-        lassign $group g0 g1
-        set x [expr {([prims::gate_left $g0 $l] + [prims::gate_left $g1 $l] + $l) / 2.0}]
-        for {set g $g0} {$g <= $g1} {incr g} {
-            prims::gate_extend $l $g $mirror::dummy_contact
-        }
-        prims::gate_strap $l $g0 $g1 $x $mirror::dummy_contact
-        prims::rrect li [expr {$x - $half}] $mirror::dummy_contact [expr {$x + $half}] $ring_edge
-    }
+    prims::tie_dummies $l $dummies [llength $gates] $mirror::dummy_contact $ring_edge
 
     # tracks to metal1 spines at the right, which carry the pins; the input's
     # spine joins its drain track below the row to the gate track above it

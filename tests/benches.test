@@ -122,7 +122,7 @@ foreach {tag cell fingers model cm} $pairs {
 }
 
 # Each copy ratio must match the ratio of total widths within 3 %, close
-# enough to catch a unit of twice the width or a swapped input and output
+# enough to catch an output of twice the units or a swapped input and output
 
 set mirror_figures {}
 foreach {tag cell ratios fingers} $mirrors {

@@ -81,6 +81,8 @@ test pair-device "a device outside the plan" \
     -body {try_pair device nfet_01v8} -match glob -result "diffpair: parameter 'device' = 'nfet_01v8' is not one of*"
 test pair-kit "a device of another kit" \
     -body {try_pair device nokit_pfet} -match glob -result "diffpair: parameter 'device' = 'nokit_pfet'*"
+test pair-bulk-port "a bulk named as a drain" \
+    -body {try_pair bulk da} -result "diffpair: parameter 'bulk' = 'da' is already a port of diffpair"
 test pair-missing "a missing parameter" \
     -body {stubs::reset; catch {diffpair t [dict remove $::pair bulk]} m; set m} \
     -result "diffpair: parameter 'bulk' is missing"

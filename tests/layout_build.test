@@ -49,6 +49,15 @@ test build-illegal "an illegal variant stops the build and is not drawn" -body {
         [file exists [file join $dir gds pair_legal.gds]]
 } -result {1 1 0 1}
 
+test build-odd-length "odd-length dummies and minimum devices build clean" -body {
+    set dir [copy_prims odd_length]
+    file copy -force [file join $::root tests cases variants_odd_length.tcl] \
+        [file join $dir prims variants.tcl]
+    lassign [build $dir ""] status output
+    list $status [llength [glob -nocomplain -directory [file join $dir gds] *.gds]] \
+        [regexp -all {Magic DRC errors} $output]
+} -result {0 5 0}
+
 test build-unknown-cell "a requested cell that is not in the table stops the build" -body {
     set dir [copy_prims unknown]
     lassign [build $dir diffpair_nokit] status output

@@ -88,6 +88,12 @@ test mirror-device-kit "a device of another kit" \
     -body {try_mirror device nokit_pfet} -match glob -result "mirror: parameter 'device' = 'nokit_pfet' is not one of*"
 test mirror-bulk "a bulk that is not a net name" \
     -body {try_mirror bulk VDD!} -result "mirror: parameter 'bulk' = 'VDD!' is not a net name"
+test mirror-bulk-source "a bulk named as the common source" \
+    -body {try_mirror bulk s} -result "mirror: parameter 'bulk' = 's' is already a port of mirror"
+test mirror-bulk-output "a bulk named as the second output of a 1:1:4" \
+    -body {try_mirror ratio {1 1 4} fingers 4 bulk out2} -result "mirror: parameter 'bulk' = 'out2' is already a port of mirror"
+test mirror-bulk-free "out2 is free as a bulk name when there is one output" \
+    -body {try_mirror bulk out2} -result drawn
 test mirror-missing "a missing parameter" \
     -body {stubs::reset; catch {mirror t [dict remove $::unit ratio]} m; set m} \
     -result "mirror: parameter 'ratio' is missing"

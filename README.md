@@ -24,7 +24,8 @@ nominal, with every binding row held from 1.1 to 1.5 V and -40 to 125 C.
 
 The variants are listed in `prims/variants.tcl`. An illegal parameter (an L
 below 0.35 um, a W below 0.42 um, a finger count that cannot form the
-pattern, a ratio entry below 1) stops the generator with an error that names
+pattern, a ratio entry below 1, a bulk named as one of the cell's ports)
+stops the generator with an error that names
 the parameter, before anything is drawn. `doc/prims.md` describes each
 primitive and its characterisation.
 

@@ -331,11 +331,15 @@ OTA's copy-ratio row, and the other mirrors take the same 2.5 % window.
 
 Without mismatch every ratio is exact, because the units are identical, the
 dummies give every finger the same neighbours, and the bench holds each
-output at the diode's drain voltage. The rows therefore see a wrong unit
-count or size and a wrong connection, but no systematic error of the
-drawing. The fault `load_mirror_1to3` enters the OTA load as 1:3 in the
-variant table, and the row then reads 3 at all 45 crossings while LVS
-still passes, because layout and schematic both follow the table.
+output at the diode's drain voltage. The rows therefore see a wrong count
+of units and a swapped or wrong connection, but no systematic error of the
+drawing. They do not see a wrong unit size either, because `w`, `l` and
+`fingers` apply to the input and the outputs alike. The OTA load drawn with
+half its unit width still reads 4, and only its diode voltage moves (from
+569 to 619 mV at tt, 27 C), which no row bounds. The fault
+`load_mirror_1to3` enters the OTA load as 1:3 in the variant table, and the
+row then reads 3 at all 45 crossings while LVS still passes, because layout
+and schematic both follow the table.
 
 ### Mismatch of the copy
 
