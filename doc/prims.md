@@ -336,7 +336,9 @@ of units and a swapped or wrong connection, but no systematic error of the
 drawing. They do not see a wrong unit size either, because `w`, `l` and
 `fingers` apply to the input and the outputs alike. The OTA load drawn with
 half its unit width still reads 4, and only its diode voltage moves (from
-569 to 619 mV at tt, 27 C), which no row bounds. The fault
+569 to 619 mV at tt, 27 C, 1.2 V in `signoff sim signoff/prims.toml mirror
+--corner tt` on a copy of commit f205ac9 with `w 1.6`), which no row
+bounds. The fault
 `load_mirror_1to3` enters the OTA load as 1:3 in the variant table, and the
 row then reads 3 at all 45 crossings while LVS still passes, because layout
 and schematic both follow the table.
