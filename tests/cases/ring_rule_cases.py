@@ -84,49 +84,31 @@ def cases():
         drawn.append(Case(name))
         return drawn[-1]
 
-    # closed rings
-    nmos = case("nmos_closed")
-    transistor(nmos, "n", 0, 0)
-    ring(nmos, "p", 0, 0)
-    pmos = case("pmos_closed")
-    transistor(pmos, "p", 0, 0)
-    ring(pmos, "n", 0, 0)
+    # one device each: name, device, ring (None for none), gap, n-well of the ring
+    single = (
+        ("nmos_closed", "n", "p", 0.0, None),
+        ("pmos_closed", "p", "n", 0.0, None),
+        ("nmos_gap_grid", "n", "p", 0.005, None),
+        ("nmos_gap_wide", "n", "p", 0.5, None),
+        ("pmos_gap", "p", "n", 0.3, None),
+        ("nmos_no_ring", "n", None, 0.0, None),
+        ("nmos_in_n_ring", "n", "n", 0.0, "sides"),
+        ("pmos_in_p_ring", "p", "p", 0.0, None),
+        ("nmos_in_n_tap", "n", "n", 0.0, "none"),
+        ("pmos_in_p_tap", "p", "p", 0.0, "full"),
+        ("pmos_ring_outside_well", "p", "n", 0.0, "none"),
+    )
+    for name, device, kind, gap, well in single:
+        drawn_case = case(name)
+        transistor(drawn_case, device, 0, 0)
+        if kind:
+            ring(drawn_case, kind, 0, 0, gap=gap, well=well)
 
-    # gaps
-    grid = case("nmos_gap_grid")
-    transistor(grid, "n", 0, 0)
-    ring(grid, "p", 0, 0, gap=0.005)
-    wide = case("nmos_gap_wide")
-    transistor(wide, "n", 0, 0)
-    ring(wide, "p", 0, 0, gap=0.5)
-    pmos_gap = case("pmos_gap")
-    transistor(pmos_gap, "p", 0, 0)
-    ring(pmos_gap, "n", 0, 0, gap=0.3)
-
-    # missing rings
-    alone = case("nmos_no_ring")
-    transistor(alone, "n", 0, 0)
+    # the substrate tied by the ring of another device
     elsewhere = case("nmos_ring_elsewhere")
     transistor(elsewhere, "n", 0, 0)
     ring(elsewhere, "p", 0, 0)
     transistor(elsewhere, "n", 4, 0)
-
-    # wrong type
-    in_n = case("nmos_in_n_ring")
-    transistor(in_n, "n", 0, 0)
-    ring(in_n, "n", 0, 0, well="sides")
-    in_p = case("pmos_in_p_ring")
-    transistor(in_p, "p", 0, 0)
-    ring(in_p, "p", 0, 0)
-    n_tap = case("nmos_in_n_tap")
-    transistor(n_tap, "n", 0, 0)
-    ring(n_tap, "n", 0, 0, well="none")
-    p_tap = case("pmos_in_p_tap")
-    transistor(p_tap, "p", 0, 0)
-    ring(p_tap, "p", 0, 0, well="full")
-    no_well = case("pmos_ring_outside_well")
-    transistor(no_well, "p", 0, 0)
-    ring(no_well, "n", 0, 0, well="none")
 
     # two devices with unequal gaps, in both orders
     for name, gaps in (("two_gaps_wide_right", (0.3, 0.8)), ("two_gaps_wide_left", (0.8, 0.3))):
