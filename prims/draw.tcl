@@ -7,9 +7,10 @@ namespace eval prims {
     # Magic internal units per micron (sky130A grid is 5 nm)
     variable scale 200
 
-    # row transform: global y = origin + flip * local y
+    # row transform: global y = origin + flip * local y, global x = left + local x
     variable row_origin 0.0
     variable row_flip 1
+    variable row_left 0.0
 
     # sky130 rule values in um
     variable rule [dict create \
@@ -32,13 +33,13 @@ namespace eval prims {
         min_ring 0.29 \
     ]
 
-    # device name -> Magic layers and length range
-    # The native has model bins from 0.5 to 0.9 um only, and no drawing yet,
-    # because no primitive places it so far.
+    # device name -> Magic layers, diffusion spacing and length range
+    # The native has model bins from 0.5 to 0.9 um only. Magic draws its
+    # thick-oxide marker from the mv diffusion.
     variable devices [dict create \
-        nfet_01v8_lvt {gate nfetlvt diff ndiff contact ndc polarity n min_l 0.35} \
-        pfet_01v8_lvt {gate pfetlvt diff pdiff contact pdc polarity p min_l 0.35} \
-        nfet_03v3_nvt {polarity n min_l 0.5 max_l 0.9 native 1} \
+        nfet_01v8_lvt {gate nfetlvt diff ndiff contact ndc spacing 0.27 polarity n min_l 0.35} \
+        pfet_01v8_lvt {gate pfetlvt diff pdiff contact pdc spacing 0.27 polarity p min_l 0.35} \
+        nfet_03v3_nvt {gate nnfet diff mvndiff contact mvndc spacing 0.30 polarity n min_l 0.5 max_l 0.9 native 1} \
     ]
 }
 
@@ -70,8 +71,9 @@ proc prims::rect {layer x0 y0 x1 y1} {
 proc prims::rrect {layer x0 y0 x1 y1} {
     variable row_origin
     variable row_flip
-    rect $layer $x0 [expr {$row_origin + $row_flip * $y0}] \
-        $x1 [expr {$row_origin + $row_flip * $y1}]
+    variable row_left
+    rect $layer [expr {$row_left + $x0}] [expr {$row_origin + $row_flip * $y0}] \
+        [expr {$row_left + $x1}] [expr {$row_origin + $row_flip * $y1}]
 }
 
 proc prims::to_global {y} {
@@ -80,9 +82,15 @@ proc prims::to_global {y} {
     return [expr {$row_origin + $row_flip * $y}]
 }
 
-proc prims::set_row {origin flip} {
+proc prims::to_global_x {x} {
+    variable row_left
+    return [expr {$row_left + $x}]
+}
+
+proc prims::set_row {origin flip {left 0.0}} {
     variable row_origin $origin
     variable row_flip $flip
+    variable row_left $left
 }
 
 proc prims::pin {name layer x0 y0 x1 y1} {
@@ -278,20 +286,23 @@ proc prims::gate_strap {l first last x y} {
 }
 
 # The dummies at each end of a row of gates, strapped below the row at local
-# y and tied through li to the ring's centre line at local y edge. Each
+# y and tied through li to the ring's centre line at local y edge
+proc prims::tie_dummies {l dummies count y edge} {
+    tie_run $l 0 [expr {$dummies - 1}] $y $edge
+    tie_run $l [expr {$count - $dummies}] [expr {$count - 1}] $y $edge
+}
+
+# One run of dummy gates, first to last, strapped and tied as above. The
 # contact is snapped to the grid, because an odd run of gates whose length is
 # an odd number of grid steps has its centre between two grid points.
-proc prims::tie_dummies {l dummies count y edge} {
+proc prims::tie_run {l first last y edge} {
     set half [expr {[rule contact] / 2.0}]
-    foreach first [list 0 [expr {$count - $dummies}]] {
-        set last [expr {$first + $dummies - 1}]
-        set x [snap [expr {([gate_left $first $l] + [gate_left $last $l] + $l) / 2.0}]]
-        for {set g $first} {$g <= $last} {incr g} {
-            gate_extend $l $g $y
-        }
-        gate_strap $l $first $last $x $y
-        rrect li [expr {$x - $half}] $y [expr {$x + $half}] $edge
+    set x [snap [expr {([gate_left $first $l] + [gate_left $last $l] + $l) / 2.0}]]
+    for {set g $first} {$g <= $last} {incr g} {
+        gate_extend $l $g $y
     }
+    gate_strap $l $first $last $x $y
+    rrect li [expr {$x - $half}] $y [expr {$x + $half}] $edge
 }
 
 # Extend gate poly from the diffusion edge to a strap at local y

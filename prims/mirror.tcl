@@ -1,44 +1,100 @@
-# Ratioed current mirror: a diode-connected input and one or more outputs in
-# one row of finger pairs, placed symmetrically about the row's centre, with
-# dummies at both ends and the mirror's own guard ring.
+# Ratioed current mirror: an input and one or more outputs in one row of
+# finger pairs, placed symmetrically about the row's centre, with dummies at
+# both ends, an optional cascode row and the mirror's own guard ring.
 
 source [file join [file dirname [info script]] draw.tcl]
 source [file join [file dirname [info script]] guard_ring.tcl]
 
 namespace eval mirror {
-    variable keys {device w l fingers ratio dummies bulk ring_w}
+    variable keys {device w l fingers ratio dummies bulk ring_w input}
+    variable cascode_keys {cascode_device cascode_w cascode_l}
 
-    # row-local y of the gate track above the row, and of the first track
-    # below it (the source); each drain track sits one pitch lower
+    # row-local y of the first gate track above a row, and of the first track
+    # below it; every further track sits one pitch further out
     variable gate_track 1.0
     variable source_track -0.6
     variable dummy_contact -0.5
     variable clearance 0.4
 }
 
-# Drain net of each ratio entry: the input first, then the outputs
-proc mirror::drains {ratio} {
-    set nets {in}
-    for {set i 1} {$i < [llength $ratio]} {incr i} {
-        lappend nets out$i
+# Drain net of each ratio entry: with a diode the input first, then the
+# outputs; with the gate driven from outside every entry is an output
+proc mirror::drains {ratio {input diode}} {
+    set nets {}
+    set first [expr {$input eq "diode" ? 1 : 0}]
+    if {$first} {
+        lappend nets in
+    }
+    for {set i $first} {$i < [llength $ratio]} {incr i} {
+        lappend nets out[expr {$i + 1 - $first}]
     }
     return $nets
 }
 
+# Drain of each unit under its cascode
+proc mirror::inner {nets} {
+    return [lmap net $nets {string cat $net _mid}]
+}
+
+proc mirror::cascoded {parameters} {
+    return [dict exists $parameters cascode_device]
+}
+
+# Gate net of the units, and of each cascode pair by device index
+proc mirror::unit_gate {input} {
+    return [expr {$input eq "diode" ? "in" : "g"}]
+}
+
+proc mirror::cascode_gate {input index} {
+    return [expr {$input eq "diode" && $index == 0 ? "casc_in" : "casc"}]
+}
+
+# Ports in subcircuit order, bulk last
+proc mirror::ports {parameters} {
+    set input [dict get $parameters input]
+    set nets [drains [dict get $parameters ratio] $input]
+    set ports $nets
+    if {[cascoded $parameters]} {
+        lappend ports {*}[inner $nets]
+    }
+    if {$input eq "gate"} {
+        lappend ports g
+    }
+    if {[cascoded $parameters]} {
+        lappend ports {*}[expr {$input eq "diode" ? {casc_in casc} : {casc}}]
+    }
+    lappend ports s [dict get $parameters bulk]
+    return $ports
+}
+
 proc mirror::check {parameters} {
     variable keys
-    if {![dict exists $parameters ring_w]} {
-        dict set parameters ring_w 0.34
+    variable cascode_keys
+    foreach {key value} {ring_w 0.34 input diode} {
+        if {![dict exists $parameters $key]} {
+            dict set parameters $key $value
+        }
     }
-    prims::require_keys mirror $parameters $keys
-    prims::require_device mirror $parameters device \
-        {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt}
+    set wanted $keys
+    foreach key $cascode_keys {
+        if {[dict exists $parameters $key]} {
+            lappend wanted {*}$cascode_keys
+            break
+        }
+    }
+    prims::require_keys mirror $parameters $wanted
+    set info [prims::require_device mirror $parameters device \
+        {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt}]
     set device [dict get $parameters device]
     prims::require_length mirror $parameters l $device
+    set input [dict get $parameters input]
+    if {$input ni {diode gate}} {
+        prims::fail mirror input "= '$input' is not diode (the input drives the gates) or gate (the gates are a port)"
+    }
 
     # A native conducts at VGS = 0, and at a mirror's current density its
     # VGS can be negative, which a diode connection cannot hold.
-    if {[dict exists $prims::devices $device native]} {
+    if {$input eq "diode" && [dict exists $info native]} {
         prims::fail mirror device "= '$device' cannot be the diode of a mirror, because a native's VGS can be below zero"
     }
     prims::require_number mirror $parameters w [prims::rule min_w]
@@ -47,8 +103,12 @@ proc mirror::check {parameters} {
     set fingers [prims::require_count mirror $parameters fingers 1]
 
     set ratio [dict get $parameters ratio]
-    if {[catch {llength $ratio} entries] || $entries < 2} {
-        prims::fail mirror ratio "= '$ratio' must list the input and at least one output"
+    set least [expr {$input eq "diode" ? 2 : 1}]
+    if {[catch {llength $ratio} entries] || $entries < $least} {
+        if {$input eq "diode"} {
+            prims::fail mirror ratio "= '$ratio' must list the input and at least one output"
+        }
+        prims::fail mirror ratio "= '$ratio' must list at least one output"
     }
     set pairs {}
     foreach entry $ratio {
@@ -72,7 +132,17 @@ proc mirror::check {parameters} {
     if {$odd > 1} {
         prims::fail mirror fingers "= $fingers leaves $odd devices with an odd number of finger pairs, and only one can sit at the centre"
     }
-    prims::require_name mirror $parameters bulk [concat s [drains $ratio]]
+
+    if {[cascoded $parameters]} {
+        set cascode [prims::require_device mirror $parameters cascode_device \
+            {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt}]
+        if {[dict get $cascode polarity] ne [dict get $info polarity]} {
+            prims::fail mirror cascode_device "= '[dict get $parameters cascode_device]' is not of the same polarity as '$device'"
+        }
+        prims::require_length mirror $parameters cascode_l [dict get $parameters cascode_device]
+        prims::require_number mirror $parameters cascode_w [prims::rule min_w]
+    }
+    prims::require_name mirror $parameters bulk [lrange [ports $parameters] 0 end-1]
     dict set parameters order [order $pairs]
     return $parameters
 }
@@ -108,7 +178,7 @@ proc mirror::order {pairs} {
     return [concat $half $centre [lreverse $half]]
 }
 
-# Gates and source/drain nets of the row
+# The unit row as one diffusion: every pair shares the source between pairs
 proc mirror::row_plan {order nets dummies} {
     set gates [lrepeat $dummies dummy]
     set regions [lrepeat $dummies s]
@@ -118,16 +188,116 @@ proc mirror::row_plan {order nets dummies} {
     }
     lappend gates {*}[lrepeat $dummies dummy]
     lappend regions {*}[lrepeat [expr {$dummies + 1}] s]
-    return [list $gates $regions]
+    return [list [list $gates $regions]]
 }
 
-proc mirror::track_y {net nets} {
-    variable source_track
-    if {$net eq "s"} {
-        return $source_track
+# The cascode row as one diffusion a run of pairs of one device, because
+# each device's cascode has a source of its own. The dummies at the ends sit
+# on the source of their neighbour, so they are shorted.
+proc mirror::cascode_plan {order nets dummies} {
+    set sources [inner $nets]
+    set islands {}
+    set run {}
+    foreach index [concat $order end] {
+        if {[llength $run] && $index ne [lindex $run 0]} {
+            set device [lindex $run 0]
+            set gates {}
+            set regions [list [lindex $sources $device]]
+            foreach pair $run {
+                lappend gates $device $device
+                lappend regions [lindex $nets $device] [lindex $sources $device]
+            }
+            lappend islands [list $gates $regions]
+            set run {}
+        }
+        lappend run $index
     }
-    set index [lsearch $nets $net]
-    return [expr {$source_track - ($index + 1) * [prims::rule track_pitch]}]
+    lassign [lindex $islands 0] gates regions
+    lset islands 0 [list [concat [lrepeat $dummies dummy] $gates] \
+        [concat [lrepeat $dummies [lindex $regions 0]] $regions]]
+    lassign [lindex $islands end] gates regions
+    lset islands end [list [concat $gates [lrepeat $dummies dummy]] \
+        [concat $regions [lrepeat $dummies [lindex $regions end]]]]
+    return $islands
+}
+
+# Row-local y of each track net, the first nearest the row
+proc mirror::track_plan {nets} {
+    variable source_track
+    set tracks {}
+    set y $source_track
+    foreach net $nets {
+        dict set tracks $net $y
+        set y [expr {$y - [prims::rule track_pitch]}]
+    }
+    return $tracks
+}
+
+# Length of a row of islands spaced by the device's diffusion spacing
+proc mirror::islands_length {info l islands} {
+    set length [expr {-[dict get $info spacing]}]
+    foreach island $islands {
+        set length [expr {$length + [prims::row_length [lindex $island 0] $l] + [dict get $info spacing]}]
+    }
+    return $length
+}
+
+# Draw a row of islands in the row transform origin and flip from local x
+# start, islands spaced by the device's diffusion spacing. Region nets go to their tracks
+# below the row, each finger pair's gate to the track that gate_tracks
+# gives its device ({net y}), and the end dummies to the ring at local y
+# edge. Returns the row's right end and the global track taps {net {y x ...}}.
+proc mirror::draw_islands {info w l islands origin flip tracks gate_tracks dummies edge {start 0.0}} {
+    set via_reach [expr {[prims::rule via] / 2.0 + 0.085}]
+    set half [expr {[prims::rule contact] / 2.0}]
+    set gate_y [expr {$w + [prims::rule gate_to_polycont]}]
+    set taps {}
+    set left $start
+    set last [expr {[llength $islands] - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
+        lassign [lindex $islands $k] gates regions
+        prims::set_row $origin $flip $left
+        set length [prims::draw_row $info $w $l $gates]
+
+        # source and drain stripes to their tracks
+        for {set i 0} {$i < [llength $regions]} {incr i} {
+            set net [lindex $regions $i]
+            set x [prims::region_center $i $l]
+            set y [dict get $tracks $net]
+            prims::stripe $x [expr {$y - $via_reach}] $w
+            prims::via1_at $x $y
+            dict lappend taps $net [prims::to_global $y] [prims::to_global_x $x]
+        }
+
+        # each finger pair strapped in poly and taken to its gate track
+        set first [expr {$k == 0 ? $dummies : 0}]
+        set stop [expr {[llength $gates] - ($k == $last ? $dummies : 0)}]
+        for {set g $first} {$g < $stop} {incr g 2} {
+            lassign [dict get $gate_tracks [lindex $gates $g]] net track
+            set x [prims::region_center [expr {$g + 1}] $l]
+            foreach finger [list $g [expr {$g + 1}]] {
+                set x0 [prims::gate_left $finger $l]
+                prims::rrect poly $x0 $w [expr {$x0 + $l}] $gate_y
+            }
+            prims::gate_strap $l $g [expr {$g + 1}] $x $gate_y
+            prims::mcon_at $x $gate_y
+            prims::stripe $x [expr {$gate_y - $half - 0.06}] [expr {$track + $via_reach}]
+            prims::via1_at $x $track
+            dict lappend taps $net [prims::to_global $track] [prims::to_global_x $x]
+        }
+
+        # dummy gates tied to the ring through li
+        if {$k == 0} {
+            prims::tie_run $l 0 [expr {$dummies - 1}] $mirror::dummy_contact $edge
+        }
+        if {$k == $last} {
+            set count [llength $gates]
+            prims::tie_run $l [expr {$count - $dummies}] [expr {$count - 1}] $mirror::dummy_contact $edge
+        }
+        set left [expr {$left + $length + [dict get $info spacing]}]
+    }
+    prims::set_row 0 1
+    return [list [expr {$left - [dict get $info spacing]}] $taps]
 }
 
 proc mirror {cell parameters} {
@@ -135,57 +305,71 @@ proc mirror {cell parameters} {
     dict with parameters {}
     set info [dict get $prims::devices $device]
     set ring_type [expr {[dict get $info polarity] eq "p" ? "n" : "p"}]
-    set nets [mirror::drains $ratio]
-    lassign [mirror::row_plan $order $nets $dummies] gates regions
+    set nets [mirror::drains $ratio $input]
+    set cascoded [mirror::cascoded $parameters]
+    set pitch [prims::rule track_pitch]
+    set margin [expr {[prims::rule track] / 2.0 + 0.01 + $mirror::clearance}]
 
     prims::new_cell $cell
-    set lowest [mirror::track_y [lindex $nets end] $nets]
-    set bottom [expr {$lowest - [prims::rule track] / 2.0 - 0.01 - $mirror::clearance}]
+
+    # unit row at the bottom, tracks below and the gate track above it
+    set unit_drains [expr {$cascoded ? [mirror::inner $nets] : $nets}]
+    set tracks [mirror::track_plan [concat s $unit_drains]]
+    set bottom [expr {[lindex $tracks end] - $margin}]
+    set origin [expr {-$bottom}]
     set gate_track [expr {$w + $mirror::gate_track}]
-    set top [expr {$gate_track + [prims::rule track] / 2.0 + 0.01 + $mirror::clearance}]
-    set ring_edge [expr {$bottom - $ring_w / 2.0}]
-    prims::set_row [expr {-$bottom}] 1
-
-    set length [prims::draw_row $info $w $l $gates]
-    set via_reach [expr {[prims::rule via] / 2.0 + 0.085}]
-    set half [expr {[prims::rule contact] / 2.0}]
-    set tracks {}
-
-    # source and drain stripes down to their tracks
-    for {set i 0} {$i < [llength $regions]} {incr i} {
-        set net [lindex $regions $i]
-        set x [prims::region_center $i $l]
-        set y [mirror::track_y $net $nets]
-        prims::stripe $x [expr {$y - $via_reach}] $w
-        prims::via1_at $x $y
-        dict lappend tracks $net $y $x
+    set gate_tracks {}
+    for {set i 0} {$i < [llength $ratio]} {incr i} {
+        dict set gate_tracks $i [list [mirror::unit_gate $input] $gate_track]
     }
+    set unit_islands [mirror::row_plan $order $unit_drains $dummies]
+    set length [mirror::islands_length $info $l $unit_islands]
 
-    # each finger pair strapped in poly and taken up to the gate track
-    set gate_y [expr {$w + [prims::rule gate_to_polycont]}]
-    for {set g $dummies} {$g < [llength $gates] - $dummies} {incr g 2} {
-        set x [prims::region_center [expr {$g + 1}] $l]
-        foreach finger [list $g [expr {$g + 1}]] {
-            set x0 [prims::gate_left $finger $l]
-            prims::rrect poly $x0 $w [expr {$x0 + $l}] $gate_y
+    # the shorter row is centred over the longer
+    if {$cascoded} {
+        set cascode_info [dict get $prims::devices $cascode_device]
+        set cascode_islands [mirror::cascode_plan $order $nets $dummies]
+        set cascode_length [mirror::islands_length $cascode_info $cascode_l $cascode_islands]
+        set width [expr {max($length, $cascode_length)}]
+        set unit_start [prims::snap [expr {($width - $length) / 2.0}]]
+        set cascode_start [prims::snap [expr {($width - $cascode_length) / 2.0}]]
+    } else {
+        set width $length
+        set unit_start 0.0
+    }
+    lassign [mirror::draw_islands $info $w $l $unit_islands $origin 1 $tracks $gate_tracks \
+        $dummies [expr {$bottom - $ring_w / 2.0}] $unit_start] right taps
+    set top [expr {$origin + $gate_track + $margin}]
+
+    # cascode row flipped above it, its gate tracks facing the unit row's
+    # gate track and its source and drain tracks above
+    if {$cascoded} {
+        set gate_nets [lsort -unique [lmap i [dict keys $gate_tracks] {mirror::cascode_gate $input $i}]]
+        set gate_tracks {}
+        for {set i 0} {$i < [llength $ratio]} {incr i} {
+            set net [mirror::cascode_gate $input $i]
+            set track [expr {$cascode_w + $mirror::gate_track + [lsearch $gate_nets $net] * $pitch}]
+            dict set gate_tracks $i [list $net $track]
         }
-        prims::gate_strap $l $g [expr {$g + 1}] $x $gate_y
-        prims::mcon_at $x $gate_y
-        prims::stripe $x [expr {$gate_y - $half - 0.06}] [expr {$gate_track + $via_reach}]
-        prims::via1_at $x $gate_track
-        dict lappend tracks in $gate_track $x
+        set lowest [expr {$cascode_w + $mirror::gate_track + ([llength $gate_nets] - 1) * $pitch}]
+        set cascode_origin [expr {$origin + $gate_track + $pitch + $lowest}]
+        set tracks [mirror::track_plan [concat [mirror::inner $nets] $nets]]
+        set top [expr {$cascode_origin - [lindex $tracks end] + $margin}]
+        set edge [expr {$cascode_origin - $top - $ring_w / 2.0}]
+        lassign [mirror::draw_islands $cascode_info $cascode_w $cascode_l $cascode_islands \
+            $cascode_origin -1 $tracks $gate_tracks $dummies $edge $cascode_start] right cascode_taps
+        dict for {net list} $cascode_taps {
+            dict lappend taps $net {*}$list
+        }
     }
 
-    # dummy gates tied to the ring through li
-    prims::tie_dummies $l $dummies [llength $gates] $mirror::dummy_contact $ring_edge
-
-    # tracks to metal1 spines at the right, which carry the pins; the input's
-    # spine joins its drain track below the row to the gate track above it
+    # tracks to metal1 spines at the right, which carry the pins
+    set via_reach [expr {[prims::rule via] / 2.0 + 0.085}]
     set spine_half [expr {[prims::rule spine] / 2.0}]
-    set x [expr {$length + 0.6}]
-    foreach net [concat s $nets] {
+    set x [expr {$width + 0.6}]
+    foreach net [concat s [lrange [mirror::ports $parameters] 0 end-2]] {
         set starts {}
-        foreach {y x0} [dict get $tracks $net] {
+        foreach {y x0} [dict get $taps $net] {
             if {![dict exists $starts $y] || $x0 < [dict get $starts $y]} {
                 dict set starts $y $x0
             }
@@ -194,13 +378,13 @@ proc mirror {cell parameters} {
         dict for {y x0} $starts {
             prims::track $y [expr {$x0 - $via_reach}] [expr {$x + $spine_half}]
             prims::via1_at $x $y
-            lappend ys [prims::to_global $y]
+            lappend ys $y
         }
         prims::spine $net $x $ys
         set x [expr {$x + [prims::rule spine_pitch]}]
     }
     set inner_right [expr {$x - [prims::rule spine_pitch] + $spine_half + 0.5}]
 
-    guard_ring::around $ring_type -0.5 0 $inner_right [expr {$top - $bottom}] $ring_w $bulk
+    guard_ring::around $ring_type -0.5 0 $inner_right $top $ring_w $bulk
     return $cell
 }

@@ -15,10 +15,19 @@ variant diffpair_n_w3_l1_nf4        diffpair    {device nfet_01v8_lvt w 3 l 1 fi
 # OTA loads with their 1:4 copies, 6.4/1.5 um a unit
 variant mirror_p_1to4_w6p4_l1p5     mirror      {device pfet_01v8_lvt w 3.2 l 1.5 fingers 2 ratio {1 4} dummies 2 bulk vdd}
 
+# the same with lvt cascodes 12/1 um a unit on the diode and on every copy
+variant mirror_p_1to4_w6p4_l1p5_cas mirror      {device pfet_01v8_lvt w 3.2 l 1.5 fingers 2 ratio {1 4} dummies 2 bulk vdd cascode_device pfet_01v8_lvt cascode_w 6 cascode_l 1}
+
 variant mirror_p_1to4_w2_l0p5       mirror      {device pfet_01v8_lvt w 1 l 0.5 fingers 2 ratio {1 4} dummies 1 bulk vdd}
 
 # OTA output mirror, 18/3 um a unit
 variant mirror_n_1to1_w18_l3        mirror      {device nfet_01v8_lvt w 4.5 l 3 fingers 4 ratio {1 1} dummies 2 bulk vss}
+
+# the same with native cascodes 12/0.9 um a unit
+variant mirror_n_1to1_w18_l3_cas    mirror      {device nfet_01v8_lvt w 4.5 l 3 fingers 4 ratio {1 1} dummies 2 bulk vss cascode_device nfet_03v3_nvt cascode_w 3 cascode_l 0.9}
+
+# OTA tail, four units with the gate a port
+variant mirror_n_gate_4_w0p42_l0p35 mirror      {device nfet_01v8_lvt w 0.42 l 0.35 fingers 1 ratio {4} dummies 1 bulk vss input gate}
 
 variant mirror_n_1to4_w2_l2         mirror      {device nfet_01v8_lvt w 1 l 2 fingers 2 ratio {1 4} dummies 1 bulk vss}
 variant mirror_n_1to1to4_w2_l1      mirror      {device nfet_01v8_lvt w 0.5 l 1 fingers 4 ratio {1 1 4} dummies 1 bulk vss}

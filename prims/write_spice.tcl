@@ -40,20 +40,41 @@ proc spice::diffpair {cell parameters} {
     return $lines
 }
 
-# Every finger of the input and of each output is a device; the dummies sit
-# on the source with their gates on the bulk.
+# Every finger of every ratio entry is a device, and so is each finger of
+# its cascode. The unit row's dummies sit on the source with their gates on
+# the bulk; the cascode row's sit on the source of the cascode beside them.
 proc spice::mirror {cell parameters} {
     set parameters [mirror::check $parameters]
     dict with parameters {}
-    set nets [mirror::drains $ratio]
-    set lines [list ".subckt $cell [join $nets] s $bulk"]
+    set nets [mirror::drains $ratio $input]
+    set cascoded [mirror::cascoded $parameters]
+    set gate [mirror::unit_gate $input]
+    set lines [list ".subckt $cell [join [mirror::ports $parameters]]"]
+    set index 0
     foreach net $nets entry $ratio {
+        set name [string toupper $net]
+        set drain [expr {$cascoded ? "${net}_mid" : $net}]
         for {set i 1} {$i <= $entry * $fingers} {incr i} {
-            lappend lines [device_line "M[string toupper $net]_$i" $net in s $bulk $device $w $l]
+            lappend lines [device_line M${name}_$i $drain $gate s $bulk $device $w $l]
         }
+        if {$cascoded} {
+            set cascode_gate [mirror::cascode_gate $input $index]
+            for {set i 1} {$i <= $entry * $fingers} {incr i} {
+                lappend lines [device_line MC${name}_$i $net $cascode_gate $drain $bulk \
+                    $cascode_device $cascode_w $cascode_l]
+            }
+        }
+        incr index
     }
     for {set i 1} {$i <= 2 * $dummies} {incr i} {
         lappend lines [device_line MD$i s $bulk s $bulk $device $w $l]
+    }
+    if {$cascoded} {
+        set neighbour "[lindex $nets [lindex $order 0]]_mid"
+        for {set i 1} {$i <= 2 * $dummies} {incr i} {
+            lappend lines [device_line MCD$i $neighbour $bulk $neighbour $bulk \
+                $cascode_device $cascode_w $cascode_l]
+        }
     }
     lappend lines ".ends"
     return $lines
