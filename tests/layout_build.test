@@ -58,6 +58,15 @@ test build-odd-length "odd-length dummies and minimum devices build clean" -body
         [regexp -all {Magic DRC errors} $output]
 } -result {0 5 0}
 
+test build-cascode "cascode rows in the forms no shipped variant takes build clean" -body {
+    set dir [copy_prims cascode]
+    file copy -force [file join $::root tests cases variants_cascode.tcl] \
+        [file join $dir prims variants.tcl]
+    lassign [build $dir ""] status output
+    list $status [llength [glob -nocomplain -directory [file join $dir gds] *.gds]] \
+        [regexp -all {Magic DRC errors} $output]
+} -result {0 5 0}
+
 test build-unknown-cell "a requested cell that is not in the table stops the build" -body {
     set dir [copy_prims unknown]
     lassign [build $dir diffpair_nokit] status output

@@ -100,6 +100,79 @@ test mirror-missing "a missing parameter" \
 test mirror-unknown "an unknown parameter" \
     -body {try_mirror cascode nfet_03v3_nvt} -result "mirror: parameter 'cascode' is not a parameter of mirror"
 
+# cascode row
+
+set cascode {cascode_device pfet_01v8_lvt cascode_w 6 cascode_l 1}
+set native {device nfet_01v8_lvt bulk vss cascode_device nfet_03v3_nvt cascode_w 3}
+
+test mirror-cascode "the OTA load with its cascodes is drawn" \
+    -body {try_mirror {*}$cascode} -result drawn
+test mirror-cascode-partial "a cascode device with no width or length" \
+    -body {try_mirror cascode_device pfet_01v8_lvt} -result "mirror: parameter 'cascode_w' is missing"
+test mirror-cascode-length-only "a cascode length alone" \
+    -body {try_mirror cascode_l 1} -result "mirror: parameter 'cascode_device' is missing"
+test mirror-cascode-polarity "a native cascode over PMOS units" \
+    -body {try_mirror cascode_device nfet_03v3_nvt cascode_w 3 cascode_l 0.9} \
+    -result "mirror: parameter 'cascode_device' = 'nfet_03v3_nvt' is not of the same polarity as 'pfet_01v8_lvt'"
+test mirror-cascode-polarity-p "a PMOS cascode over NMOS units" \
+    -body {try_mirror device nfet_01v8_lvt bulk vss {*}$cascode} -match glob \
+    -result "mirror: parameter 'cascode_device' = 'pfet_01v8_lvt' is not of the same polarity*"
+test mirror-cascode-kit "a cascode of another kit" \
+    -body {try_mirror {*}$cascode cascode_device nokit_pfet} -match glob \
+    -result "mirror: parameter 'cascode_device' = 'nokit_pfet' is not one of*"
+test mirror-cascode-short "a cascode L just below 0.35 um" \
+    -body {try_mirror {*}$cascode cascode_l 0.345} \
+    -result "mirror: parameter 'cascode_l' = 0.345 is below the minimum of 0.35 um"
+test mirror-cascode-at "a cascode L of 0.35 um is drawn" \
+    -body {try_mirror {*}$cascode cascode_l 0.35} -result drawn
+test mirror-cascode-narrow "a cascode W just below 0.42 um" \
+    -body {try_mirror {*}$cascode cascode_w 0.415} -match glob \
+    -result "mirror: parameter 'cascode_w' = 0.415 is below*"
+test mirror-native-cascode-short "a native cascode L just below 0.5 um" \
+    -body {try_mirror {*}$native cascode_l 0.495} \
+    -result "mirror: parameter 'cascode_l' = 0.495 is below the minimum of 0.5 um"
+test mirror-native-cascode-long "a native cascode L just above 0.9 um" \
+    -body {try_mirror {*}$native cascode_l 0.905} \
+    -result "mirror: parameter 'cascode_l' = 0.905 is above the maximum of 0.9 um for nfet_03v3_nvt"
+test mirror-native-cascode-ends "native cascodes at 0.5 and 0.9 um are drawn" \
+    -body {list [try_mirror {*}$native cascode_l 0.5] [try_mirror {*}$native cascode_l 0.9]} \
+    -result {drawn drawn}
+test mirror-bulk-cascode-gate "a bulk named as a cascode gate" \
+    -body {try_mirror {*}$cascode bulk casc} -result "mirror: parameter 'bulk' = 'casc' is already a port of mirror"
+test mirror-bulk-inner "a bulk named as a copy's inner drain" \
+    -body {try_mirror {*}$cascode bulk out1_mid} -result "mirror: parameter 'bulk' = 'out1_mid' is already a port of mirror"
+test mirror-bulk-casc-free "casc is free as a bulk name with no cascode" \
+    -body {try_mirror bulk casc} -result drawn
+test mirror-ports-cascode "ports of the cascoded load" \
+    -body {mirror::ports [mirror::check [dict merge $::unit $cascode]]} \
+    -result {in out1 in_mid out1_mid casc_in casc s vdd}
+test mirror-cascode-islands "a 1:1:4 cascode row: one diffusion a run of one device, dummies on their neighbour" \
+    -body {
+        set parameters [mirror::check [dict merge $::unit $native {w 0.5 l 1 fingers 4 ratio {1 1 4} dummies 1 cascode_l 0.5}]]
+        set islands [mirror::cascode_plan [dict get $parameters order] {in out1 out2} 1]
+        lmap island $islands {
+            lassign $island gates regions
+            list [lsort -unique $gates] [lsort -unique $regions] [llength $gates]
+        }
+    } -result {{{2 dummy} {out2 out2_mid} 3} {0 {in in_mid} 2} {2 {out2 out2_mid} 2} {1 {out1 out1_mid} 2} {2 {out2 out2_mid} 8} {1 {out1 out1_mid} 2} {2 {out2 out2_mid} 2} {0 {in in_mid} 2} {{2 dummy} {out2 out2_mid} 3}}
+
+# gate input
+
+test mirror-input-gate "four units with the gate a port" \
+    -body {try_mirror input gate ratio 4} -result drawn
+test mirror-input-none "no entry at all" \
+    -body {try_mirror input gate ratio {}} -result "mirror: parameter 'ratio' = '' must list at least one output"
+test mirror-input-unknown "an input that is neither diode nor gate" \
+    -body {try_mirror input mirror} -match glob \
+    -result "mirror: parameter 'input' = 'mirror' is not diode*"
+test mirror-input-native "a native may take its gate from a port" \
+    -body {try_mirror device nfet_03v3_nvt l 0.5 bulk vss input gate} -result drawn
+test mirror-bulk-gate "a bulk named as the gate port" \
+    -body {try_mirror input gate bulk g} -result "mirror: parameter 'bulk' = 'g' is already a port of mirror"
+test mirror-ports-gate "ports of a cascoded two-output copy with the gate a port" \
+    -body {mirror::ports [mirror::check [dict merge $::unit $native {l 2 input gate cascode_l 0.9}]]} \
+    -result {out1 out2 out1_mid out2_mid g casc s vss}
+
 # placement
 
 test mirror-order-1to4 "1:4 puts the input's pair in the centre" \

@@ -47,6 +47,33 @@ test writer-mirror-two-outputs "the 1:1:4 mirror's fingers by output" \
         list [count {^XMIN_\d+ in in s vss } $text] [count {^XMOUT1_\d+ out1 in s vss } $text] \
              [count {^XMOUT2_\d+ out2 in s vss } $text]
     } -result {4 4 16}
+test writer-cascode-ports "the cascoded load's ports in its symbol's order" \
+    -body {regexp -line {^\.subckt \S+ (.*)$} [netlist mirror_p_1to4_w6p4_l1p5_cas] -> ports; set ports} \
+    -result {in out1 in_mid out1_mid casc_in casc s vdd}
+test writer-cascode-fingers "the cascoded load: units under cascodes, the diode's on a gate of its own" \
+    -body {
+        set text [netlist mirror_p_1to4_w6p4_l1p5_cas]
+        list [count {^XMIN_\d+ in_mid in s vdd sky130_fd_pr__pfet_01v8_lvt W=3.2 L=1.5$} $text] \
+             [count {^XMCIN_\d+ in casc_in in_mid vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=1$} $text] \
+             [count {^XMOUT1_\d+ out1_mid in s vdd sky130_fd_pr__pfet_01v8_lvt W=3.2 L=1.5$} $text] \
+             [count {^XMCOUT1_\d+ out1 casc out1_mid vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=1$} $text] \
+             [count {^XMD\d+ s vdd s vdd } $text] \
+             [count {^XMCD\d+ out1_mid vdd out1_mid vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=1$} $text] \
+             [count {^X} $text]
+    } -result {2 2 8 8 4 4 28}
+test writer-cascode-native "the NMOS mirror's cascodes are natives on the substrate" \
+    -body {
+        set text [netlist mirror_n_1to1_w18_l3_cas]
+        list [count {^XMC(IN|OUT1)_\d+ \S+ \S+ \S+ vss sky130_fd_pr__nfet_03v3_nvt W=3 L=0.9$} $text] \
+             [count {^XMCD\d+ in_mid vss in_mid vss sky130_fd_pr__nfet_03v3_nvt } $text]
+    } -result {8 4}
+test writer-gate-input "the tail: four units with the gate a port" \
+    -body {
+        set text [netlist mirror_n_gate_4_w0p42_l0p35]
+        regexp -line {^\.subckt \S+ (.*)$} $text -> ports
+        list $ports [count {^XMOUT1_\d+ out1 g s vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35$} $text] \
+             [count {^XMD\d+ s vss s vss } $text]
+    } -result {{out1 g s vss} 4 2}
 test writer-usage "the writer without an output folder" \
     -body {catch {exec tclsh $::root/prims/write_spice.tcl} message; set message} \
     -match glob -result "usage:*"
