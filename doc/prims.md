@@ -78,6 +78,9 @@ outputs:
 | `mirror_n_1to1_w18_l3` | I A A I |
 | `mirror_n_1to4_w2_l2` | A A I A A |
 | `mirror_n_1to1to4_w2_l1` | B I B A B B B B A B I B |
+| `mirror_p_1to4_w6p4_l1p5_cas` | A A I A A, with the cascode row the same |
+| `mirror_n_1to1_w18_l3_cas` | I A A I, with the cascode row the same |
+| `mirror_n_gate_4_w0p42_l0p35` | A A |
 
 Dummy gates at both ends of the row sit on `s` with their gates tied to the
 ring, as in the pair. Below the row run metal2 tracks for `s` and each
@@ -86,29 +89,70 @@ right join the tracks and carry the pins, and the spine of `in` joins its
 drain track below the row to the gate track above it, which is the diode
 connection.
 
+### Cascode row
+
+Given `cascode_device`, `cascode_w` and `cascode_l`, the mirror gets a second
+row with one cascode finger over each unit finger. The cascode row repeats the
+unit row's order of pairs, so each device's cascode also has its centroid at
+the centre. Each cascode's source is the drain of its own unit (`in_mid`,
+`out1_mid` and so on), so the cascode row is cut into one diffusion for each
+run of pairs of one device. The end dummies sit on the source of the cascode
+beside them, which shorts them. The cascode row is flipped over the unit row,
+so the gate tracks of both rows face each other in the middle and the
+cascodes' source and drain tracks run above. The shorter row is centred over
+the longer one.
+
+The cascodes share only their gates. With a diode input the diode's cascode
+has a gate of its own (`casc_in`) and every copy's cascode sits on `casc`,
+because the OTA biases the diode-side cascode separately. The diode
+connection runs from `in`, the drain of the diode's cascode, to every unit
+gate, so the units' VDS is whatever the cascode bias leaves them. Every unit
+drain under a cascode is a pin, so a block can reach it. The OTA's injection
+bench, for example, drives M2c's inner drain (`out1_mid` of the load mirror).
+
+A PMOS cascode shares the units' n-well and n+ ring. A native cascode
+(`nfet_03v3_nvt`) sits in the same p+ ring as its lvt units. Magic draws the
+thick-oxide marker around the native's diffusion, and both the kit's KLayout
+deck and Magic's full rules pass the shared ring (`signoff run
+signoff/prims.toml --only drc,lvs` at commit 44b8737).
+
+### Gate input
+
+With `input gate` no device is diode-connected. Every ratio entry is an
+output (`out1`, `out2` and so on, in the order of the list), the unit gates
+are the port `g`, and a single entry is allowed. The OTA's tail, for example,
+is `ratio {4}`. Since no diode connection has to hold its VGS, a native can
+be a unit here.
+
 | Port | Net |
 |---|---|
-| `in` | drain of the input and every gate |
-| `out1`, `out2`, ... | drain of each output, in the order of the ratio list |
+| `in` | with a diode input, drain of the input (of its cascode, if any) and every unit gate |
+| `out1`, `out2`, ... | drain of each output (of its cascode, if any), in the order of the ratio list |
+| `in_mid`, `out1_mid`, ... | with a cascode row, the drain of each unit under its cascode |
+| `g` | with a gate input, every unit gate |
+| `casc_in` | with a cascode row and a diode input, the gate of the diode's cascode |
+| `casc` | with a cascode row, the gate of every other cascode |
 | `s` | common source |
 | bulk | the ring, named by the `bulk` parameter |
 
+Subcircuits list the ports in the order of this table.
+
 | Parameter | Meaning | Limit |
 |---|---|---|
-| `device` | `nfet_01v8_lvt` or `pfet_01v8_lvt` | |
-| `w`, `l` | finger width and length (um) | w at least 0.42, l at least 0.35 |
+| `device` | `nfet_01v8_lvt`, `pfet_01v8_lvt`, or `nfet_03v3_nvt` with a gate input | |
+| `w`, `l` | finger width and length (um) | w at least 0.42, l at least 0.35 (0.5 to 0.9 for the native) |
 | `fingers` | fingers a unit | every device must get an even number of fingers |
 | `ratio` | units of the input, then of each output | whole numbers, at least 1, at least one output |
-| `dummies` | dummy gates at each end of the row | at least 1 |
-| `bulk` | name of the ring's port | |
+| `dummies` | dummy gates at each end of each row | at least 1 |
+| `bulk` | name of the ring's port | not a port name |
 | `ring_w` | ring width, 0.34 um unless given | at least 0.29 |
+| `input` | `diode` (the default) or `gate` | |
+| `cascode_device` | device of the cascode row, of the units' polarity | optional, with the two below |
+| `cascode_w`, `cascode_l` | cascode finger width and length (um) | as for `w` and `l` of that device |
 
-The generator also knows `nfet_03v3_nvt`, whose models cover L from 0.5 to
-0.9 um only, and refuses an L outside that range. A native in the range is
-still refused as a mirror device, because it conducts at VGS = 0 and its VGS
-at a mirror's current density can be negative, which a diode connection
-cannot hold. The native is meant for the cascode row, which is not drawn
-yet.
+A native is refused as the diode of a mirror, because it conducts at VGS = 0
+and its VGS at a mirror's current density can be negative, which a diode
+connection cannot hold.
 
 The xschem symbols `xschem/mirror.sym` (one output) and `xschem/mirror2.sym`
 (two outputs) take the cell name as their `cell` attribute, with the ports
@@ -138,8 +182,13 @@ figures of `make test` at commit be1dc93.
 | `mirror_n_1to1_w18_l3` | nfet_01v8_lvt | 18 / 3 | 4 | 1:1 | 2 | OTA output mirror | 412.3 |
 | `mirror_n_1to4_w2_l2` | nfet_01v8_lvt | 2 / 2 | 2 | 1:4 | 1 | | 187.8 |
 | `mirror_n_1to1to4_w2_l1` | nfet_01v8_lvt | 2 / 1 | 4 | 1:1:4 | 1 | | 231.8 |
+| `mirror_p_1to4_w6p4_l1p5_cas` | pfet_01v8_lvt, cascodes pfet_01v8_lvt 12 / 1 | 6.4 / 1.5 | 2 | 1:4 | 2 | OTA load with its cascodes | 618.9 |
+| `mirror_n_1to1_w18_l3_cas` | nfet_01v8_lvt, cascodes nfet_03v3_nvt 12 / 0.9 | 18 / 3 | 4 | 1:1 | 2 | OTA output mirror with its cascodes | 801.7 |
+| `mirror_n_gate_4_w0p42_l0p35` | nfet_01v8_lvt | 0.42 / 0.35 | 1 | 4, gate input | 1 | OTA tail | 39.5 |
 
-The mirror areas are the `area_um2` figures of `make test` at commit 7ab0c07.
+The first five mirror areas are the `area_um2` figures of `make test` at
+commit 7ab0c07, the last three those of `signoff run signoff/prims.toml
+--only drc,lvs` at commit 44b8737.
 
 The two lone rings have no device, so signoff's LVS cannot compare them. They
 are listed as open `tool:` items in `signoff/pending`, and `make rings`
