@@ -17,8 +17,8 @@ pair, which a schematic study of both forms then replaced with the NMOS form
 (PS1 in the plan's review). Their findings are kept as they were found.
 
 At present the ``guard_ring``, ``diffpair`` and ``mirror`` primitives are
-drawn (the mirror without its cascode row), and ``signoff`` runs DRC, LVS and
-extraction on them, a bench of offset and gm on every pair variant and a
+drawn (the mirror with its cascode row and gate input), and ``signoff`` runs
+DRC, LVS and extraction on them, a bench of offset and gm on every pair variant and a
 bench of the copy ratio of every mirror (``doc/prims.md``). The guard-ring
 rule check runs on every built cell. The OTA, its benches and the planted
 faults of the specification do not exist yet. A test that is not built is
@@ -97,11 +97,16 @@ or kept with a written reason, and no requirement was eased.
        or pfet_01v8_lvt) with its own drains, and a no-diode mode. ``chopper``
        gets cross, steer and single modes with transmission gates.
      - LVS of every new variant on its own, and a check that the OTA's layout
-       script places only library variants. The ``mirror`` is drawn without
-       its cascode row and no-diode input, and its five variants pass DRC
-       and LVS on their own. The cascode row, the ``chopper`` and the OTA
-       are not built yet, listed as ``unbuilt:mirror``,
-       ``unbuilt:chopper`` and ``unbuilt:chopper_ota``.
+       script places only library variants. The ``mirror`` has its cascode
+       row and its gate input. The OTA's PMOS load with lvt cascodes, its
+       NMOS 1:1 mirror with native cascodes and its tail (a gate input) pass
+       DRC and LVS on their own. Five more cascode forms
+       (``tests/cases/variants_cascode.tcl``) build with no Magic DRC error
+       in ``tests/layout_build.test``, and they passed the kit's deck and
+       LVS in one ``signoff run --only drc,lvs`` on a copy at commit
+       44b8737, outside CI. The ``chopper`` and the OTA are
+       not built yet, listed as ``unbuilt:chopper`` and
+       ``unbuilt:chopper_ota``.
    * - DR5
      - A mis-size of both 1:4 copies passes the gain row, and LVS too when one
        variant table feeds both views. With {1 3} in the table the gain stays
