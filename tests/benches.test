@@ -25,10 +25,17 @@ set mirrors {
     n_w2_l1     mirror_n_1to1to4_w2_l1  {1 4} 4
 }
 
+# the same for the cascoded mirrors, whose diode conductance is not compared
+set cascoded {
+    p_w6p4_l1p5_cas mirror_p_1to4_w6p4_l1p5_cas {4} 2
+    n_w18_l3_cas    mirror_n_1to1_w18_l3_cas    {1} 4
+}
+
 # cells each bench instantiates
 set bench_cells [dict create \
     dp [lmap {tag cell fingers model cm} $pairs {set cell}] \
-    mirror [lmap {tag cell ratios fingers} $mirrors {set cell}]]
+    mirror [lmap {tag cell ratios fingers} [concat $mirrors $cascoded] {set cell}] \
+    rout {mirror_p_1to4_w6p4_l1p5_cas mirror_p_1to4_w6p4_l1p5}]
 
 proc read_file {path} {
     set file [open $path]
@@ -125,7 +132,7 @@ foreach {tag cell fingers model cm} $pairs {
 # enough to catch an output of twice the units or a swapped input and output
 
 set mirror_figures {}
-foreach {tag cell ratios fingers} $mirrors {
+foreach {tag cell ratios fingers} [concat $mirrors $cascoded] {
     test copy-ratio-$tag "copy ratios of $cell match its widths" -body {
         if {![llength $mirror_figures]} {
             set mirror_figures [run_bench mirror {} ""]
@@ -183,5 +190,234 @@ test copy-ratio-no-ammeter "OTA load mirror's output ammeter renamed" -body {
     list [dict exists $figures ratio_p_w6p4_l1p5] [dict exists $figures vgs_p_w6p4_l1p5_mv] \
         [dict exists $figures ratio_p_w2_l0p5] [dict exists $figures ratio_n_w2_l1_2]
 } -result {0 1 1 1}
+
+# The cascoded load's diode pushed onto its false root (in far below ground)
+# must leave its ratio unprinted, and the other mirrors measured
+
+test copy-ratio-false-root "cascoded load mirror started on its false root" -body {
+    set figures [run_bench mirror {
+        ".nodeset v(in_p_w6p4_l1p5_cas)={vdd - 0.55}" ".nodeset v(in_p_w6p4_l1p5_cas)=-5"
+    } ""]
+    puts "copy-ratio-false-root: $figures"
+    list [expr {[dict get $figures vgs_p_w6p4_l1p5_cas_mv] > 1200}] \
+        [dict exists $figures ratio_p_w6p4_l1p5_cas] [dict exists $figures ratio_n_w18_l3_cas] \
+        [dict exists $figures ratio_p_w6p4_l1p5]
+} -result {1 0 1 1}
+
+# Output resistance of the cascoded copy
+
+# A printed figure as a finite number, or an error that names it
+proc figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "$name not printed"
+    }
+    set value [dict get $figures $name]
+    if {![string is double -strict $value]
+            || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+        error "$name garbled: '$value'"
+    }
+    return $value
+}
+
+# Cascode output resistance from the copy's operating point, in MOhm from
+# conductances in uS. The cascode's bulk is on vdd, so gmbs adds to its gm.
+proc cascode_rout {figures} {
+    set gm [figure $figures gm_casc_us]
+    set gmbs [figure $figures gmbs_casc_us]
+    set gds_casc [figure $figures gds_casc_us]
+    set gds_unit [figure $figures gds_unit_us]
+    if {$gds_casc <= 0 || $gds_unit <= 0} {
+        error "output conductance not positive: $gds_casc, $gds_unit uS"
+    }
+    expr {1 / $gds_casc + 1 / $gds_unit + ($gm + $gmbs) / ($gds_casc * $gds_unit)}
+}
+
+# The bench's figure within 5 % of the hand value
+proc rout_matches_hand {figures} {
+    set hand [cascode_rout $figures]
+    near [figure $figures rout_p_cas_mohm] $hand [expr {0.05 * $hand}]
+}
+
+# Cascoded over plain output resistance
+proc cascode_gain {figures} {
+    set cascoded [figure $figures rout_p_cas_mohm]
+    set plain [figure $figures rout_p_mohm]
+    if {$plain <= 0 || $cascoded <= 0} {
+        error "output resistance not positive: $cascoded, $plain MOhm"
+    }
+    expr {$cascoded / $plain}
+}
+
+# gm, gmbs and gds of the copy, from one finger of each device times the 8 fingers
+set copy_probe [join [list op \
+    "let gm_casc_us = 8e6 * @m.xcas.xmcout1_1.msky130_fd_pr__pfet_01v8_lvt\[gm\]" \
+    "let gmbs_casc_us = 8e6 * @m.xcas.xmcout1_1.msky130_fd_pr__pfet_01v8_lvt\[gmbs\]" \
+    "let gds_casc_us = 8e6 * @m.xcas.xmcout1_1.msky130_fd_pr__pfet_01v8_lvt\[gds\]" \
+    "let gds_unit_us = 8e6 * @m.xcas.xmout1_1.msky130_fd_pr__pfet_01v8_lvt\[gds\]" \
+    "print gm_casc_us gmbs_casc_us gds_casc_us gds_unit_us"] \n]
+
+set rout_figures {}
+proc rout_run {} {
+    if {![llength $::rout_figures]} {
+        set ::rout_figures [run_bench rout {} $::copy_probe]
+        puts "rout: $::rout_figures"
+        catch {puts "rout hand value: [cascode_rout $::rout_figures] MOhm"}
+    }
+    return $::rout_figures
+}
+
+test rout-hand "cascoded copy's output resistance matches gm ro ro" -body {
+    set figures [rout_run]
+    list [rout_matches_hand $figures] [expr {[figure $figures rout_p_cas_mohm] > 1}]
+} -result {1 1}
+
+test rout-cascode-gain "cascoded copy at least 10 times the plain copy" -body {
+    expr {[cascode_gain [rout_run]] >= 10}
+} -result 1
+
+# The comparisons on made-up figures: hand value 0.4 + 0.08 + 125 / 31.25 = 4.48 MOhm
+
+set made_up {gm_casc_us 100 gmbs_casc_us 25 gds_casc_us 2.5 gds_unit_us 12.5}
+
+test rout-hand-limits "bench figures around the 5 % window" -body {
+    lmap bench {4.48 4.703 4.705 4.257 4.255 8.96 2.24} {
+        rout_matches_hand [dict merge $made_up [list rout_p_cas_mohm $bench]]
+    }
+} -result {1 1 0 1 0 0 0}
+
+test rout-hand-missing "each missing operating-point or bench figure fails" -body {
+    set figures [dict merge $made_up {rout_p_cas_mohm 4.48}]
+    lmap name [dict keys $figures] {
+        catch {rout_matches_hand [dict remove $figures $name]}
+    }
+} -result {1 1 1 1 1}
+
+test rout-hand-garbled "garbled or non-positive figures fail" -body {
+    set figures [dict merge $made_up {rout_p_cas_mohm 4.48}]
+    concat [lmap value {nan -nan inf 1.2.3 {} e+01} {
+        catch {rout_matches_hand [dict replace $figures gds_unit_us $value]}
+    }] [catch {rout_matches_hand [dict replace $figures gds_casc_us 0]}] \
+        [catch {rout_matches_hand [dict replace $figures rout_p_cas_mohm garbage]}]
+} -result {1 1 1 1 1 1 1 1}
+
+test rout-gain-limits "ratios just either side of 10, in both orders" -body {
+    lmap {cascoded plain} {10.01 1 9.99 1 1 10.01 50.1 5 49.9 5 5 50.1} {
+        expr {[cascode_gain [list rout_p_cas_mohm $cascoded rout_p_mohm $plain]] >= 10}
+    }
+} -result {1 0 0 1 0 0}
+
+test rout-gain-bad-input "missing, garbled or non-positive figures fail" -body {
+    list [catch {cascode_gain {rout_p_cas_mohm 50}}] \
+        [catch {cascode_gain {rout_p_mohm 1}}] \
+        [catch {cascode_gain {rout_p_cas_mohm nan rout_p_mohm 1}}] \
+        [catch {cascode_gain {rout_p_cas_mohm 50 rout_p_mohm 1,2}}] \
+        [catch {cascode_gain {rout_p_cas_mohm 50 rout_p_mohm 0}}] \
+        [catch {cascode_gain {rout_p_cas_mohm -50 rout_p_mohm -1}}]
+} -result {1 1 1 1 1 1}
+
+# Without the cascoded copy's source, or with its figure's line garbled, the
+# bench must print no cascoded figure and still measure the plain copy, and
+# both comparisons must fail
+
+foreach {name replacements} {
+    no-ammeter {"Vout_cas out_cas " "Vmeter_cas out_cas "}
+    garbled-line {"-1e-6 / real(i(Vout_cas))" "-1e-6 / real(i(Vout_cass))"}
+} {
+    test rout-$name "cascoded copy's figure lost: $name" -body {
+        set figures [run_bench rout $replacements $copy_probe]
+        puts "rout-$name: $figures"
+        list [dict exists $figures rout_p_cas_mohm] [dict exists $figures rout_p_mohm] \
+            [catch {rout_matches_hand $figures}] [catch {cascode_gain $figures}]
+    } -result {0 1 1 1}
+}
+
+test rout-false-root "cascoded diode started on its false root" -body {
+    set figures [run_bench rout {".nodeset v(in_cas)={vdd - 0.55}" ".nodeset v(in_cas)=-5"} ""]
+    puts "rout-false-root: $figures"
+    list [expr {[dict get $figures vsg_p_cas_mv] > 1200}] \
+        [dict exists $figures rout_p_cas_mohm] [dict exists $figures rout_p_mohm]
+} -result {1 0 1}
+
+# Symbol pins against the cell's ports: the same names in the same order,
+# with the bulk named b on the symbol
+
+# Pin names of an xschem symbol in netlist order
+proc symbol_pins {path} {
+    set pins {}
+    foreach line [split [read_file $path] \n] {
+        if {![string match "B 5 *" $line]} {
+            continue
+        }
+        if {![regexp {name=(\S+)} $line -> name]
+                || ![regexp {sim_pinnumber=(\d+)} $line -> number]} {
+            error "pin without a name or number in $path: $line"
+        }
+        if {[dict exists $pins $number]} {
+            error "pin number $number twice in $path"
+        }
+        dict set pins $number $name
+    }
+    if {![dict size $pins]} {
+        error "no pins in $path"
+    }
+    lmap number [lsort -integer [dict keys $pins]] {dict get $pins $number}
+}
+
+proc cell_ports {cell} {
+    set text [read_file [file join $::root build spice $cell.spice]]
+    regsub -all {\n\+} $text " " text
+    if {![regexp -line "^\\.subckt $cell (.+)$" $text -> ports]} {
+        error "no .subckt $cell in its schematic"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+proc symbol_fits {symbol cell} {
+    set pins [symbol_pins $symbol]
+    set ports [cell_ports $cell]
+    expr {[llength $pins] == [llength $ports] && [lindex $pins end] eq "b"
+          && [lrange $pins 0 end-1] eq [lrange $ports 0 end-1]}
+}
+
+foreach {symbol cell} {
+    mirror.sym      mirror_p_1to4_w6p4_l1p5
+    mirror2.sym     mirror_n_1to1to4_w2_l1
+    mirror_cas.sym  mirror_p_1to4_w6p4_l1p5_cas
+    mirror_cas.sym  mirror_n_1to1_w18_l3_cas
+    mirror_gate.sym mirror_n_gate_4_w0p42_l0p35
+} {
+    test symbol-$cell "$symbol fits the ports of $cell" -body {
+        symbol_fits [file join $root xschem $symbol] $cell
+    } -result 1
+}
+
+test symbol-wrong-cell "symbols against cells of another port list" -body {
+    list [symbol_fits [file join $root xschem mirror_gate.sym] mirror_p_1to4_w6p4_l1p5] \
+        [symbol_fits [file join $root xschem mirror.sym] mirror_p_1to4_w6p4_l1p5_cas] \
+        [symbol_fits [file join $root xschem mirror_cas.sym] mirror_p_1to4_w6p4_l1p5]
+} -result {0 0 0}
+
+test symbol-pin-order "pins read by number, whatever their order in the file" -body {
+    set pins {
+        "B 5 0 0 5 5 {name=s dir=inout sim_pinnumber=3}"
+        "B 5 0 0 5 5 {name=g dir=inout sim_pinnumber=2}"
+        "B 5 0 0 5 5 {name=b dir=inout sim_pinnumber=4}"
+        "B 5 0 0 5 5 {name=out1 dir=inout sim_pinnumber=1}"
+    }
+    set ordered [makeFile [join $pins \n] ordered.sym]
+    set swapped [makeFile [join [string map {=2 =1 =1 =2} $pins] \n] swapped.sym]
+    list [symbol_pins $ordered] [symbol_fits $ordered mirror_n_gate_4_w0p42_l0p35] \
+        [symbol_fits $swapped mirror_n_gate_4_w0p42_l0p35]
+} -result {{out1 g s b} 1 0}
+
+test symbol-bad-input "missing symbol, pin number or cell fails" -body {
+    set twice [makeFile "B 5 0 0 5 5 {name=a sim_pinnumber=1}\nB 5 0 0 5 5 {name=b sim_pinnumber=1}" twice.sym]
+    set unnumbered [makeFile "B 5 0 0 5 5 {name=a dir=inout}" unnumbered.sym]
+    set empty [makeFile "v {xschem version=3.4.7 file_version=1.2}" empty.sym]
+    list [catch {symbol_pins [file join $root xschem nosuch.sym]}] \
+        [catch {symbol_pins $twice}] [catch {symbol_pins $unnumbered}] \
+        [catch {symbol_pins $empty}] \
+        [catch {symbol_fits [file join $root xschem mirror.sym] mirror_nosuch}]
+} -result {1 1 1 1 1}
 
 cleanupTests

@@ -111,7 +111,77 @@ C {vcvs.sym} 3000 200 0 0 {name=Eout2_n_w2_l1 value=1}
 C {lab_pin.sym} 2960 180 0 0 {name=p30 lab=in_n_w2_l1}
 C {lab_pin.sym} 2960 220 0 0 {name=p31 lab=0}
 C {gnd.sym} 3000 230 0 0 {name=l15 lab=0}
+C {mirror_cas.sym} 3700 0 0 0 {name=Xp_w6p4_l1p5_cas cell=mirror_p_1to4_w6p4_l1p5_cas}
+C {lab_pin.sym} 3600 -40 0 0 {name=p32 lab=in_p_w6p4_l1p5_cas}
+C {lab_pin.sym} 3800 -40 0 1 {name=p33 lab=out1_p_w6p4_l1p5_cas}
+C {lab_pin.sym} 3600 0 0 0 {name=p34 lab=in_mid_p_w6p4_l1p5_cas}
+C {lab_pin.sym} 3800 0 0 1 {name=p35 lab=out1_mid_p_w6p4_l1p5_cas}
+C {lab_pin.sym} 3600 40 0 0 {name=p36 lab=casc_p_w6p4_l1p5_cas}
+C {lab_pin.sym} 3800 40 0 1 {name=p37 lab=casc_p_w6p4_l1p5_cas}
+C {lab_pin.sym} 3700 100 0 0 {name=p38 lab=vdd}
+C {lab_pin.sym} 3760 100 0 1 {name=p39 lab=vdd}
+C {isource.sym} 3500 100 0 0 {name=Iref_p_w6p4_l1p5_cas value=2u}
+C {lab_pin.sym} 3500 70 0 0 {name=p40 lab=in_p_w6p4_l1p5_cas}
+C {lab_pin.sym} 3500 130 0 0 {name=p41 lab=0}
+C {vsource.sym} 3900 100 0 0 {name=Vout1_p_w6p4_l1p5_cas value=0 savecurrent=false}
+C {lab_pin.sym} 3900 70 0 1 {name=p42 lab=out1_p_w6p4_l1p5_cas}
+C {lab_pin.sym} 3900 130 0 1 {name=p43 lab=hold_p_w6p4_l1p5_cas}
+C {vcvs.sym} 3900 250 0 0 {name=Eout1_p_w6p4_l1p5_cas value=1}
+C {lab_pin.sym} 3900 220 0 1 {name=p44 lab=hold_p_w6p4_l1p5_cas}
+C {lab_pin.sym} 3900 280 0 1 {name=p45 lab=0}
+C {lab_pin.sym} 3860 230 0 0 {name=p46 lab=in_p_w6p4_l1p5_cas}
+C {lab_pin.sym} 3860 270 0 0 {name=p47 lab=0}
+C {vsource.sym} 4050 100 0 0 {name=Vdiode_p_w6p4_l1p5_cas value=0.17 savecurrent=false}
+C {lab_pin.sym} 4050 70 0 1 {name=p48 lab=vdd}
+C {lab_pin.sym} 4050 130 0 1 {name=p49 lab=target_p_w6p4_l1p5_cas}
+C {vcvs.sym} 4050 250 0 0 {name=Ecasc_p_w6p4_l1p5_cas value=1e4}
+C {lab_pin.sym} 4050 220 0 1 {name=p50 lab=casc_p_w6p4_l1p5_cas}
+C {lab_pin.sym} 4050 280 0 1 {name=p51 lab=0}
+C {lab_pin.sym} 4010 230 0 0 {name=p52 lab=target_p_w6p4_l1p5_cas}
+C {lab_pin.sym} 4010 270 0 0 {name=p53 lab=in_mid_p_w6p4_l1p5_cas}
+T {One servo drives both cascode gates and holds the
+diode's own VSD at 0.17 V, the least that the OTA's bias
+gives its loads (0.17 to 0.29 V). At the top of that range
+the diode-side cascode leaves saturation at fs and ff,
+125 C, where the diode has only 0.29 V of VSG.} 3950 320 0 0 0.3 0.3 {}
+C {mirror_cas.sym} 4600 0 0 0 {name=Xn_w18_l3_cas cell=mirror_n_1to1_w18_l3_cas}
+C {lab_pin.sym} 4500 -40 0 0 {name=p54 lab=in_n_w18_l3_cas}
+C {lab_pin.sym} 4700 -40 0 1 {name=p55 lab=out1_n_w18_l3_cas}
+C {lab_pin.sym} 4500 0 0 0 {name=p56 lab=in_mid_n_w18_l3_cas}
+C {lab_pin.sym} 4700 0 0 1 {name=p57 lab=out1_mid_n_w18_l3_cas}
+C {lab_pin.sym} 4500 40 0 0 {name=p58 lab=casc_n_w18_l3_cas}
+C {lab_pin.sym} 4700 40 0 1 {name=p59 lab=casc_n_w18_l3_cas}
+C {lab_pin.sym} 4600 100 0 0 {name=p60 lab=0}
+C {lab_pin.sym} 4660 100 0 1 {name=p61 lab=0}
+C {isource.sym} 4400 -150 0 0 {name=Iref_n_w18_l3_cas value=8u}
+C {lab_pin.sym} 4400 -180 0 0 {name=p62 lab=vdd}
+C {lab_pin.sym} 4400 -120 0 0 {name=p63 lab=in_n_w18_l3_cas}
+C {vsource.sym} 4800 100 0 0 {name=Vout1_n_w18_l3_cas value=0 savecurrent=false}
+C {lab_pin.sym} 4800 70 0 1 {name=p64 lab=hold_n_w18_l3_cas}
+C {lab_pin.sym} 4800 130 0 1 {name=p65 lab=out1_n_w18_l3_cas}
+C {vcvs.sym} 4800 250 0 0 {name=Eout1_n_w18_l3_cas value=1}
+C {lab_pin.sym} 4800 220 0 1 {name=p66 lab=hold_n_w18_l3_cas}
+C {lab_pin.sym} 4800 280 0 1 {name=p67 lab=0}
+C {lab_pin.sym} 4760 230 0 0 {name=p68 lab=in_n_w18_l3_cas}
+C {lab_pin.sym} 4760 270 0 0 {name=p69 lab=0}
+C {vsource.sym} 4950 100 0 0 {name=Vdiode_n_w18_l3_cas value=0.14 savecurrent=false}
+C {lab_pin.sym} 4950 70 0 1 {name=p70 lab=target_n_w18_l3_cas}
+C {lab_pin.sym} 4950 130 0 1 {name=p71 lab=0}
+C {vcvs.sym} 4950 250 0 0 {name=Ecasc_n_w18_l3_cas value=1e4}
+C {lab_pin.sym} 4950 220 0 1 {name=p72 lab=casc_n_w18_l3_cas}
+C {lab_pin.sym} 4950 280 0 1 {name=p73 lab=0}
+C {lab_pin.sym} 4910 230 0 0 {name=p74 lab=target_n_w18_l3_cas}
+C {lab_pin.sym} 4910 270 0 0 {name=p75 lab=in_mid_n_w18_l3_cas}
+T {One servo drives both native gates and holds the
+diode's own VDS at 0.14 V, the least that the OTA's
+native bias gives its mirror (0.14 to 0.28 V), where
+the units sit closest to the edge of saturation.} 4850 320 0 0 0.3 0.3 {}
 C {code_shown.sym} -420 320 0 0 {name=control only_toplevel=true value="
+* Newton can settle a servoed cascoded diode on a false root with in far
+* beyond the rails, so in starts near its real level and each cascoded
+* ratio is printed only when its diode voltage lies between 0 and VDD.
+.nodeset v(in_p_w6p4_l1p5_cas)=\{vdd - 0.55\}
+.nodeset v(in_n_w18_l3_cas)=0.5
 .control
 op
 let ratio_p_w6p4_l1p5 = i(Vout1_p_w6p4_l1p5) / 2e-6
@@ -136,6 +206,22 @@ let ratio_n_w2_l1_2 = i(Vout2_n_w2_l1) / 1e-6
 print ratio_n_w2_l1_2
 let vgs_n_w2_l1_mv = v(in_n_w2_l1) * 1000
 print vgs_n_w2_l1_mv
+let vgs_p_w6p4_l1p5_cas_mv = (v(vdd) - v(in_p_w6p4_l1p5_cas)) * 1000
+print vgs_p_w6p4_l1p5_cas_mv
+if vgs_p_w6p4_l1p5_cas_mv > 0 & vgs_p_w6p4_l1p5_cas_mv < v(vdd) * 1000
+  let ratio_p_w6p4_l1p5_cas = i(Vout1_p_w6p4_l1p5_cas) / 2e-6
+  print ratio_p_w6p4_l1p5_cas
+end
+let vgs_casc_p_w6p4_l1p5_cas_mv = (v(in_mid_p_w6p4_l1p5_cas) - v(casc_p_w6p4_l1p5_cas)) * 1000
+print vgs_casc_p_w6p4_l1p5_cas_mv
+let vgs_n_w18_l3_cas_mv = v(in_n_w18_l3_cas) * 1000
+print vgs_n_w18_l3_cas_mv
+if vgs_n_w18_l3_cas_mv > 0 & vgs_n_w18_l3_cas_mv < v(vdd) * 1000
+  let ratio_n_w18_l3_cas = i(Vout1_n_w18_l3_cas) / 8e-6
+  print ratio_n_w18_l3_cas
+end
+let vgs_casc_n_w18_l3_cas_mv = (v(casc_n_w18_l3_cas) - v(in_mid_n_w18_l3_cas)) * 1000
+print vgs_casc_n_w18_l3_cas_mv
 
 * small-signal conductance of each diode, over 0.99 to 1.01 times its reference
 dc Iref_p_w6p4_l1p5 1.98e-06 2.02e-06 2e-08
