@@ -437,3 +437,121 @@ but a copy held at another drain voltage will see its output resistance.
 The conductance is the diode's gm + gds, which the `gdiode` tests compare
 with the model's at tt, 27 C, 1.2 V within 2 % (22.45 against 22.48 uS for
 the OTA load). It sets the pole at a mirror's diode node.
+
+## Cascoded mirror characterisation
+
+The cascoded mirrors and the OTA's tail have symbols of their own.
+`xschem/mirror_cas.sym` serves both cascoded cells, with the pins `in`,
+`out1`, `in_mid`, `out1_mid`, `casc_in`, `casc`, `s` and `b` in that order,
+and `xschem/mirror_gate.sym` serves the tail with `out1`, `g`, `s` and `b`.
+Both take the cell name as their `cell` attribute. `tests/benches.test`
+reads the pin numbers of every mirror symbol and requires them to list the
+cell's subcircuit ports in order, with `b` for the bulk.
+
+### Copy ratio
+
+The two cascoded mirrors sit in `xschem/tb_mirror.sch` beside the plain
+ones, with the same ideal reference into `in` and the output held at V(in)
+through a 0 V source. A VCVS with a gain of 10^4 drives `casc_in` and `casc`
+together and holds the diode's own VDS (from `s` to `in_mid`) at a fixed
+value. We take the low end of what the OTA's cascode bias gives: 0.17 V
+across the PMOS loads and 0.14 V under the natives. There the units sit
+closest to the edge of saturation, and the diode-side PMOS cascode keeps the
+most room. At fs, 125 C the PMOS diode has only 0.29 V of VSG, so a target
+near the top of the range would push that cascode out of saturation.
+
+| Row | Cell | Limit | Result over the 45 crossings |
+|---|---|---|---|
+| `copy_p_w6p4_l1p5_cas` | `mirror_p_1to4_w6p4_l1p5_cas` | 3.9 to 4.1 | 4.0000 to 4.0001 |
+| `copy_n_w18_l3_cas` | `mirror_n_1to1_w18_l3_cas` | 0.975 to 1.025 | 0.99999 to 1.00000 |
+
+The results are from `signoff run signoff/prims.toml -j 2 --only spec` at
+commit 886120b, on the extracted netlists. Both sides see the same cascode
+bias and the same drain voltage, so the ratio is exact, as in the plain
+mirrors, and the `copy-ratio` tests compare it with the ratio of widths.
+The rows see a wrong unit count or a swapped connection but not the output
+resistance, which has a bench of its own.
+
+Note that a servoed diode has a second operating point. In a first version
+of the bench Newton settled the PMOS diode at tt, -40 C with `in` at
+-82 V, where the model still gave the units their 2 uA, and the ratio
+still read 4. Both benches therefore start `in` near its real level with
+`.nodeset` and print a cascoded figure only when the diode voltage lies
+between 0 and VDD. The `false-root` tests start each bench on that root and
+require the figure to be missing.
+
+### Output resistance
+
+`xschem/tb_rout.sch` holds the cascoded 1:4 copy of
+`mirror_p_1to4_w6p4_l1p5_cas` beside the plain copy of
+`mirror_p_1to4_w6p4_l1p5`. Each diode takes a 2 uA ideal reference, so each
+copy carries 8 uA. A voltage source holds each copy's drain at 0.59 V and
+also carries a 1 V AC drive, and the output resistance is the inverse of the
+real part of that source's current at 1 Hz. The cascode gates come from the
+servo of the copy-ratio bench, set to 0.17 V.
+
+We hold the drains at 0.59 V because the OTA's gain row reads the gain at
+the open-loop balance level (0.45 to 0.59 V at every supply), and the PMOS
+copy has the least room at the top of that range. The chopping benches
+hold `out` higher (up to VDD/2 + 0.1 V), but there a 33 kOhm load sits in
+parallel, so the copy's output resistance hardly matters. A 10 mV DC sweep
+of the drain at tt, 27 C, 1.2 V, in a schematic deck outside the
+repository, gave both figures within 0.1 % of the AC result.
+
+The row's floor comes from the OTA's 55 dB gain budget. The gain is
+B gm1 Rout, with B = 4 and Rout the PMOS and NMOS copies in parallel. At
+125 C the input pair's gm/Id falls to about 22 /V, so B gm1 = 4 x 44 uS =
+176 uS, and 562 (55 dB) needs Rout = 3.2 MOhm. With equal shares each copy
+needs 6.4 MOhm.
+
+| Figure | fs, 125 C, 1.1 V (worst) | tt, 27 C, 1.2 V | sf, -40 C, 1.5 V (best) |
+|---|---|---|---|
+| `rout_p_cas_mohm`, cascoded copy | 2.96 MOhm | 5.05 MOhm | 7.90 MOhm |
+| `rout_p_mohm`, plain copy | 1.09 MOhm | 1.25 MOhm | 1.14 MOhm |
+| cascoded over plain | 2.7 | 4.0 | 6.9 |
+
+The figures are from the `signoff run` above at commit 886120b. The row
+`rout_p_w6p4_l1p5_cas` misses its 6.4 MOhm at 36 of the 45 crossings and
+holds only at 1.5 V or -40 C. The plain copy has no row, and it reads
+0.95 to 1.76 MOhm.
+
+### Hand comparison
+
+The hand value of a cascoded copy is
+
+R = 1 / gds_c + 1 / gds_u + (gm_c + gmbs_c) / (gds_c gds_u)
+
+with the conductances of all eight fingers of the copy's cascode (c) and
+of its units (u). The cascode's bulk is on `vdd` while its source sits
+0.17 V lower, so gmbs adds to gm. The `rout-hand` test takes the model's
+values of one finger times eight from the operating point and requires the
+bench within 5 %.
+
+| Crossing | gm_c | gmbs_c | gds_c | gds_u | Hand | Bench | Error |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C, 1.2 V | 121.2 uS | 28.3 uS | 2.42 uS | 13.54 uS | 5.044 MOhm | 5.049 MOhm | +0.10 % |
+| fs, 125 C, 1.1 V | 102.5 uS | 23.8 uS | 2.86 uS | 17.32 uS | 2.962 MOhm | 2.964 MOhm | +0.09 % |
+
+The first line is from `tclsh tests/all.tcl` at commit 886120b. The second
+is the same deck and probe run with plain ngspice on the schematic
+netlists at fs, 125 C, 1.1 V, outside the repository. Without gmbs and the
+two ro terms the hand value would read 27 to 30 % low.
+
+The table shows why the cascode gains so little. With 0.17 V across them
+the units sit 19 mV above VDSsat at tt, 27 C (0.151 V) and below it at
+fs, 125 C (0.207 V), so gds_u is 17 to 19 times the gds of the plain copy,
+whose units have 0.51 V or more. The cascode's own gain, (gm_c + gmbs_c) /
+gds_c, is only 44 to 62, so it recovers less than the units lose. The
+`rout-cascode-gain` test asks for ten times the plain copy at tt, 27 C,
+1.2 V and reads 4.0, and it stands in `signoff/pending` as a listed miss,
+next to the open row.
+
+A study outside the repository, with the copy's cascode gate set apart from
+the diode's, shows the way out and its limit. At tt, 27 C, 1.2 V, 0.25 V
+across the units gave 11.9 MOhm and 0.30 V gave 16.8 MOhm. At fs, 125 C,
+1.1 V the stack has only 0.51 V above the 0.59 V output, and no split from
+0.17 to 0.35 V across the units gave more than 4.0 MOhm. At that crossing
+the PMOS copy alone caps the OTA's gain at 20 log10(176 uS x 2.96 MOhm) =
+54.3 dB, below the 55 dB budget whatever the NMOS copy gives, so the load's
+bias or sizing must change. The NMOS copy's output resistance is not
+measured yet.
