@@ -35,7 +35,7 @@ set cascoded {
 set bench_cells [dict create \
     dp [lmap {tag cell fingers model cm} $pairs {set cell}] \
     mirror [lmap {tag cell ratios fingers} [concat $mirrors $cascoded] {set cell}] \
-    rout {mirror_p_1to4_w6p4_l1p5_cas mirror_p_1to4_w6p4_l1p5}]
+    rout {mirror_p_1to4_w6p4_l1p5_cas mirror_p_1to4_w6p4_l1p5 mirror_n_1to1_w18_l3_cas}]
 
 proc read_file {path} {
     set file [open $path]
