@@ -40,6 +40,7 @@ if {[catch {
     source [file join $here guard_ring.tcl]
     source [file join $here diffpair.tcl]
     source [file join $here mirror.tcl]
+    source [file join $here mim_array.tcl]
     file mkdir $out
     build $out $wanted
 } failed]} {

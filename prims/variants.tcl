@@ -22,3 +22,10 @@ variant mirror_n_1to1_w18_l3        mirror      {device nfet_01v8_lvt w 4.5 l 3 
 
 variant mirror_n_1to4_w2_l2         mirror      {device nfet_01v8_lvt w 1 l 2 fingers 2 ratio {1 4} dummies 1 bulk vss}
 variant mirror_n_1to1to4_w2_l1      mirror      {device nfet_01v8_lvt w 0.5 l 1 fingers 4 ratio {1 1 4} dummies 1 bulk vss}
+
+# MIM arrays: a 5 um unit for the matched arrays, a 6.5 um unit for the
+# OTA's compensation (3.18 pF) and the modulator's integrating capacitor (2.12 pF)
+variant mim_2x2_w5_l5               mim_array   {w 5 l 5 rows 2 columns 2 pattern one}
+variant mim_4x4_ab_w5_l5            mim_array   {w 5 l 5 rows 4 columns 4 pattern {ABAB BABA BABA ABAB}}
+variant mim_6x6_w6p5_l6p5           mim_array   {w 6.5 l 6.5 rows 6 columns 6 pattern one}
+variant mim_4x6_w6p5_l6p5           mim_array   {w 6.5 l 6.5 rows 4 columns 6 pattern one}

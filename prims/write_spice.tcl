@@ -8,6 +8,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here guard_ring.tcl]
 source [file join $here diffpair.tcl]
 source [file join $here mirror.tcl]
+source [file join $here mim_array.tcl]
 
 namespace eval spice {}
 
@@ -54,6 +55,24 @@ proc spice::mirror {cell parameters} {
     }
     for {set i 1} {$i <= 2 * $dummies} {incr i} {
         lappend lines [device_line MD$i s $bulk s $bulk $device $w $l]
+    }
+    lappend lines ".ends"
+    return $lines
+}
+
+# Every unit of a group is its own instance, top plate first. The dummies
+# have both plates on the bottom plate and are not written, because LVS drops
+# shorted dummies from the layout.
+proc spice::mim_array {cell parameters} {
+    set parameters [mim_array::check $parameters]
+    dict with parameters {}
+    set lines [list ".subckt $cell [mim_array::ports $groups]"]
+    foreach group $groups {
+        set top [mim_array::port $group]
+        for {set i 1} {$i <= [mim_array::units $grid $group]} {incr i} {
+            lappend lines [format "XC%s_%d %s bottom sky130_fd_pr__cap_mim_m3_1 W=%s L=%s" \
+                $group $i $top $w $l]
+        }
     }
     lappend lines ".ends"
     return $lines
