@@ -1,4 +1,4 @@
-# Primitives: guard ring, common-centroid pair and current mirror
+# Primitives: guard ring, common-centroid pair, current mirror and MIM array
 
 ## Guard ring
 
@@ -388,3 +388,171 @@ but a copy held at another drain voltage will see its output resistance.
 The conductance is the diode's gm + gds, which the `gdiode` tests compare
 with the model's at tt, 27 C, 1.2 V within 2 % (22.45 against 22.48 uS for
 the OTA load). It sets the pole at a mirror's diode node.
+
+## MIM capacitor array
+
+A MIM array is a grid of identical sky130_fd_pr__cap_mim_m3_1 units on one
+metal3 sheet, which is the shared bottom plate. Every unit is a capm
+rectangle of `w` by `l` with a top plate contact strip (mimcc, 1 um tall,
+0.2 um inside the capm edge) across its middle and metal4 over the strip.
+The used units are surrounded by one ring of dummy units of the same size
+and pitch, so every used unit sees the same neighbours. The capm spacing is
+1.2 um in an array of one group, which leaves room for one metal4 track in
+each gap between columns, and 1.8 um with two groups, which leaves room for
+two.
+
+The pattern names the group (A or B) of every used unit, row by row from the
+top, in the way the pair's pattern does, and `one` puts every unit in group
+A. The generator refuses a pattern in which the centroid of a group is not
+the centre of the array. A unit of group A is joined to the track in the gap
+to its right, which runs up to the group's bus above the array, and a unit
+of group B to the track in the gap to its left, which runs down to a bus
+below it. The wiring of B is therefore that of A turned by 180 degrees, and
+both groups carry the same wiring capacitance when the pattern turned round
+swaps A and B, as `ABAB BABA BABA ABAB` does. The extraction confirms it
+(28.05 fF of wiring on each group of the 4 by 4 array). The generator does
+not require this of a pattern, so a pattern that is common-centroid but not
+turned-symmetric is drawn with unequal wiring.
+
+| Port | Net |
+|---|---|
+| `top_a` | top plates of group A, labelled on the metal4 bus above the array |
+| `top_b` | top plates of group B (two-group arrays only), on the bus below |
+| `bottom` | the metal3 sheet, labelled at its lower left corner |
+
+| Parameter | Meaning | Limit |
+|---|---|---|
+| `w`, `l` | unit capm width and length (um) | 2 to 30, the range of the kit's MIM generator |
+| `rows`, `columns` | used units, without the dummy ring | at least 1 |
+| `pattern` | `one`, or one string of A and B a row | exactly `rows` strings of `columns` letters, each group common-centroid |
+
+The xschem symbols `xschem/mim_array.sym` (one group) and
+`xschem/mim_array2.sym` (two groups) take the cell name as their `cell`
+attribute, with the ports in the order of the table above. The top plate
+comes first on every unit in the written schematic, which writes each unit
+as its own instance.
+
+### Dummies and substrate
+
+Each dummy's metal4 strip is taken outwards, beyond its capm edge, to a via3
+onto the bottom plate, so both plates of a dummy are on `bottom`. The written
+schematic holds no dummy, because signoff's LVS drops shorted dummies from
+the layout. In `signoff run signoff/prims.toml -j 2` at commit 3551a52, LVS
+matched 16 devices in the 4 by 4 array, whose layout holds 36 units, and
+the planted fault `mim_dummy_open`, which leaves the top row of dummies
+floating, was caught by LVS of `mim_2x2_w5_l5`. A pin for the dummies would only add a port that every block must
+tie to the bottom plate.
+
+The arrays carry no guard ring. A MIM array has no diffusion and no well, so
+a ring would tie nothing of the cell's own and would only add a port with no
+device behind it, which signoff's LVS cannot judge (as with the lone rings).
+The bottom plate is the plate nearer the substrate and carries its
+capacitance to it (13.8 fF in the 2 by 2 array to 61.1 fF in the 6 by 6
+in `signoff extract signoff/prims.toml` at commit 3551a52), so a block should put `bottom` on its quieter,
+low-impedance node, for example `vss` for the OTA's compensation. The
+guard-ring rule check passes every MIM cell with no device, in `make unit`
+at commit 0fa1194.
+
+### Variants
+
+| Cell | Unit (um) | Used units | Pattern | Units a group | Drawn capm (um2) | Area (um2) | Use |
+|---|---|---|---|---|---|---|---|
+| `mim_2x2_w5_l5` | 5 by 5 | 2 by 2 | `one` | 4 | 400 | 688.6 | |
+| `mim_4x4_ab_w5_l5` | 5 by 5 | 4 by 4 | `ABAB BABA BABA ABAB` | 8 and 8 | 900 | 1787.6 | matched pair of capacitors |
+| `mim_6x6_w6p5_l6p5` | 6.5 by 6.5 | 6 by 6 | `one` | 36 | 2704 | 3974.9 | OTA compensation, about 3.2 pF |
+| `mim_4x6_w6p5_l6p5` | 6.5 by 6.5 | 4 by 6 | `one` | 24 | 2028 | 3013.9 | modulator integrating capacitor |
+
+The drawn capm includes the dummies. The areas are the `area_um2` figures
+of `signoff run signoff/prims.toml -j 2` at commit 3551a52.
+
+The random mismatch of a group depends on its total capm area alone, so the
+unit size of a matched array is chosen for the interleave and the area. We
+use 5 um, which keeps the perimeter share of a unit (the size change `dw`
+below) at 6 % and puts eight units in each group of a 4 by 4 array. For the
+two large capacitors the dummy ring is the main cost. Fewer, larger units
+shrink the gaps' share, and more, smaller units shrink the ring's share. For
+3.2 pF the bounding box is flat between 36 and 80 units (about 3800 to
+4000 um2 by hand), while the perimeter share grows from 4.5 % at 6.5 um to
+6 % at 5 um. We take 36 units of 6.5 um, 3.18 pF at the typical corner.
+The modulator's integrating capacitor uses the same unit, 24 of them for
+2.12 pF, so both block capacitors share one characterised unit. Note that the
+ring and the gaps make the compensation 3975 um2, against the 1521 um2 of
+its used capm, which the OTA's area budget must carry.
+
+### Capacitance against the hand value
+
+signoff simulates with the kit's `libs.tech/combined` models, where a unit
+is a plain capacitor of `ca (w + dw) (l + dw)`. It has no separate perimeter
+term, and `dw` takes its place, so that `ca dw / 2` is 0.15 fF for each um
+of perimeter at the typical corner. The coefficients are in
+`continuous/parameters_cap_nom.spice`, `_high` and `_low`:
+
+| Cap corner | Process corner of this project | `ca` (fF/um2) | `dw` (um) | 5 um unit | 6.5 um unit |
+|---|---|---|---|---|---|
+| typical | tt, sf, fs | 2.00 | 0.150 | 53.05 fF | 88.44 fF |
+| high | ss | 2.23 | 0.245 | 61.35 fF | 101.45 fF |
+| low | ff | 1.78 | 0.055 | 45.48 fF | 76.48 fF |
+
+The model has neither a voltage nor a temperature term.
+
+The testbench `xschem/tb_mim.sch` drives the bottom plate of every array with
+a 1 V AC source at 1 MHz and holds each top plate at 0 V through a 0 V
+source, whose current gives the group's capacitance. It prints one figure a
+group in pF and the mismatch of the 4 by 4 array, A less B over their mean,
+in percent. It runs on the extracted netlists.
+
+| Group | Hand value, tt | Schematic, tt, 27 C | Extracted, tt | A unit, extracted | Error a unit | Extracted, ff / ss |
+|---|---|---|---|---|---|---|
+| `mim_2x2_w5_l5` | 212.18 fF | 212.18 fF | 223.53 fF | 55.88 fF | +5.35 % | 193.29 / 256.74 fF |
+| `mim_4x4_ab_w5_l5`, A | 424.36 fF | 424.36 fF | 452.41 fF | 56.55 fF | +6.61 % | 391.93 / 518.83 fF |
+| `mim_4x4_ab_w5_l5`, B | 424.36 fF | 424.36 fF | 452.41 fF | 56.55 fF | +6.61 % | 391.93 / 518.83 fF |
+| `mim_6x6_w6p5_l6p5` | 3184.0 fF | 3184.0 fF | 3292.1 fF | 91.45 fF | +3.39 % | 2861.5 / 3760.4 fF |
+| `mim_4x6_w6p5_l6p5` | 2122.7 fF | 2122.7 fF | 2198.2 fF | 91.59 fF | +3.56 % | 1911.2 / 2510.5 fF |
+
+The schematic column comes from `tests/mim_bench.test` in `make unit` at
+commit 0fa1194, which requires every group within 0.5 % of its hand value
+(one unit of the 36 is 2.8 %). The extracted columns come from `signoff sim
+signoff/prims.toml mim --corner tt` (and `ff`, `ss`) at the same commit. The
+error a unit is the wiring alone, the `Cw` capacitors of the extraction from
+top plate to bottom plate (11.3, 28.1, 108.1 and 75.5 fF in `signoff
+extract` at commit 3551a52), and it is mostly
+the fringe of the metal4 tracks onto the bottom plate. Magic does not count
+the capm as a shield, so it also extracts the metal4 over each unit as
+metal4 to metal3 capacitance, which the capm screens in silicon. We keep
+the top plate contact a narrow strip for that reason. A draft of the
+generator with the contact over the whole unit, which was not committed,
+read 19.0 fF of wiring on the 2 by 2 array instead of 11.3 fF in `signoff
+extract signoff/prims.toml mim_2x2_w5_l5`.
+
+Each capacitance row (`cap_*`) has as its minimum the units at the low cap
+corner without wiring, and as its maximum the units at the high cap corner
+plus 8 % for the wiring. The 2 by 2 and 4 by 4 rows fail with one unit
+less at the low corner and with one unit more at the high corner. The large
+arrays are too finely divided for that, and a wrong unit count there is left
+to LVS and to the writer tests. Every row
+passed in `signoff run signoff/prims.toml -j 2` at commit 3551a52, with the
+ff and ss values of the table above as its extremes. The OTA's compensation
+reads 2.86 pF at ff, 11 % under the 3.2 pF of the plan study, so the OTA's
+phase margin must hold with that value.
+
+### Mismatch
+
+The model gives every unit a random relative error of 0.47 % um divided by
+the square root of its area (with `dw` added to both sides), which is
+0.0913 % for a 5 um unit. The mismatch of two groups of eight units is then
+0.0457 % (one sigma), and because the wiring does not vary, the device share
+of each group (424.36 of 452.41 fF) brings it to 0.0428 %.
+
+| Figure | Hand value | 30 samples | 300 samples | Row limit |
+|---|---|---|---|---|
+| sigma of the 4 by 4 mismatch | 0.0428 % | 0.0416 % | 0.0429 % | |
+| worse tail, mean plus or minus 3 sigma | 0.128 % | 0.126 % | | within 0.17 % |
+
+The 30-sample sigma comes from `signoff sim signoff/prims.toml mim --corner
+tt` at commit 0fa1194 and its tail from the row `mismatch_4x4_w5` in
+`signoff run signoff/prims.toml -j 2` at commit 3551a52, which draws the
+same samples. The 300 samples come from `signoff sim signoff/prims.toml mim
+--corner tt --samples 300` at commit 0fa1194. The limit is the hand value plus 30 %, as for the pairs. The models hold no
+gradient, so no simulation here shows what the common-centroid order gains,
+and the row sees the random term and any difference of wiring between the
+groups.
