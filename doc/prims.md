@@ -484,36 +484,44 @@ require the figure to be missing.
 
 `xschem/tb_rout.sch` holds the cascoded 1:4 copy of
 `mirror_p_1to4_w6p4_l1p5_cas` beside the plain copy of
-`mirror_p_1to4_w6p4_l1p5`. Each diode takes a 2 uA ideal reference, so each
-copy carries 8 uA. A voltage source holds each copy's drain at 0.59 V and
-also carries a 1 V AC drive, and the output resistance is the inverse of the
-real part of that source's current at 1 Hz. The cascode gates come from the
-servo of the copy-ratio bench, set to 0.17 V.
+`mirror_p_1to4_w6p4_l1p5`, and the native-cascoded 1:1 copy of
+`mirror_n_1to1_w18_l3_cas`. Every PMOS diode takes a 2 uA ideal reference
+and the NMOS diode 8 uA, so every copy carries 8 uA. Each copy's drain is
+held by a 0 V source, with a 1 V AC drive, on the OTA's open-loop balance
+level, and the output resistance is the inverse of the real part of that
+source's current at 1 Hz. In the NMOS form the output balances at the gate
+voltage of the NMOS mirror, so the bench takes the level from the NMOS
+cell's own `in` through a unity-gain VCVS. It reads 456 to 596 mV over the
+45 crossings (`balance_mv`). The gain row reads the gain there.
 
-We hold the drains at 0.59 V because the OTA's gain row reads the gain at
-the open-loop balance level (0.45 to 0.59 V at every supply), and the PMOS
-copy has the least room at the top of that range. The chopping benches
-hold `out` higher (up to VDD/2 + 0.1 V), but there a 33 kOhm load sits in
-parallel, so the copy's output resistance hardly matters. A 10 mV DC sweep
-of the drain at tt, 27 C, 1.2 V, in a schematic deck outside the
-repository, gave both figures within 0.1 % of the AC result.
+The cascode gates come from servos as in the copy-ratio bench. This bench
+holds the units at the middle of what the OTA's bias gives them, 0.23 V
+across the PMOS units and 0.21 V under the natives, because the output
+resistance falls steeply as the units approach VDSsat. A second cascoded
+PMOS copy with its units at 0.17 V, the low end, prints
+`rout_p_cas_low_mohm` and has no row.
 
-The row's floor comes from the OTA's 55 dB gain budget. The gain is
+The rows' floor comes from the OTA's 55 dB gain budget. The gain is
 B gm1 Rout, with B = 4 and Rout the PMOS and NMOS copies in parallel. At
 125 C the input pair's gm/Id falls to about 22 /V, so B gm1 = 4 x 44 uS =
 176 uS, and 562 (55 dB) needs Rout = 3.2 MOhm. With equal shares each copy
 needs 6.4 MOhm.
 
-| Figure | fs, 125 C, 1.1 V (worst) | tt, 27 C, 1.2 V | sf, -40 C, 1.5 V (best) |
-|---|---|---|---|
-| `rout_p_cas_mohm`, cascoded copy | 2.96 MOhm | 5.05 MOhm | 7.90 MOhm |
-| `rout_p_mohm`, plain copy | 1.09 MOhm | 1.25 MOhm | 1.14 MOhm |
-| cascoded over plain | 2.7 | 4.0 | 6.9 |
+| Figure | Row | Least over the 45 crossings | Where | Greatest |
+|---|---|---|---|---|
+| `rout_p_cas_mohm`, cascoded PMOS copy, units at 0.23 V | at least 6.4 MOhm | 8.09 MOhm | fs, 27 C, 1.1 V | 20.5 MOhm |
+| `rout_n_cas_mohm`, native-cascoded NMOS copy, units at 0.21 V | at least 6.4 MOhm | 7.63 MOhm | sf, 125 C, 1.1 V | 12.6 MOhm |
+| `rout_p_cas_low_mohm`, cascoded PMOS copy, units at 0.17 V | none | 3.86 MOhm | fs, 125 C, 1.1 V | 8.16 MOhm |
+| `rout_p_mohm`, plain PMOS copy | none | 0.99 MOhm | | 1.79 MOhm |
 
-The figures are from the `signoff run` above at commit 886120b. The row
-`rout_p_w6p4_l1p5_cas` misses its 6.4 MOhm at 36 of the 45 crossings and
-holds only at 1.5 V or -40 C. The plain copy has no row, and it reads
-0.95 to 1.76 MOhm.
+The figures are from `signoff sim signoff/prims.toml rout --corner X` for
+each of the five corners at commit 42715c1, on the extracted netlists. At
+the two least figures in parallel give 3.9 MOhm, and with B gm1 = 176 uS
+that is a gain of 56.8 dB. The units at 0.17 V leave the PMOS copy under
+6.4 MOhm at 35 of the 45 crossings, every 125 C crossing among them, so the
+OTA's PMOS cascode bias must not sit at its low end. A first version of
+this bench held the drains at a fixed 0.59 V with the units at 0.17 V, and
+it read 2.96 MOhm at fs, 125 C, 1.1 V.
 
 ### Hand comparison
 
@@ -523,38 +531,24 @@ R = 1 / gds_c + 1 / gds_u + (gm_c + gmbs_c) / (gds_c gds_u)
 
 with the conductances of all eight fingers of the copy's cascode (c) and
 of its units (u). The cascode's bulk is on `vdd` while its source sits
-0.17 V lower, so gmbs adds to gm. The `rout-hand` test takes the model's
+0.23 V lower, so gmbs adds to gm. The `rout-hand` test takes the model's
 values of one finger times eight from the operating point and requires the
 bench within 5 %.
 
 | Crossing | gm_c | gmbs_c | gds_c | gds_u | Hand | Bench | Error |
 |---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.2 V | 121.2 uS | 28.3 uS | 2.42 uS | 13.54 uS | 5.044 MOhm | 5.049 MOhm | +0.10 % |
-| fs, 125 C, 1.1 V | 102.5 uS | 23.8 uS | 2.86 uS | 17.32 uS | 2.962 MOhm | 2.964 MOhm | +0.09 % |
+| tt, 27 C, 1.2 V | 122.0 uS | 27.5 uS | 2.45 uS | 5.35 uS | 11.99 MOhm | 12.00 MOhm | +0.09 % |
 
-The first line is from `tclsh tests/all.tcl` at commit 886120b. The second
-is the same deck and probe run with plain ngspice on the schematic
-netlists at fs, 125 C, 1.1 V, outside the repository. Without gmbs and the
-two ro terms the hand value would read 27 to 30 % low.
+The line is from `tclsh tests/benches.test` at commit 42715c1, with plain
+ngspice on the schematic netlists. Without gmbs and the two ro terms the
+hand value would read low by about a quarter.
 
-The table shows why the cascode gains so little. With 0.17 V across them
-the units sit 19 mV above VDSsat at tt, 27 C (0.151 V) and below it at
-fs, 125 C (0.207 V), so gds_u is 17 to 19 times the gds of the plain copy,
-whose units have 0.51 V or more. The cascode's own gain, (gm_c + gmbs_c) /
-gds_c, is only 44 to 62, so it recovers less than the units lose. The
-`rout-cascode-gain` test asks for ten times the plain copy at tt, 27 C,
-1.2 V and reads 4.0, and it stands in `signoff/pending` as a listed miss,
-next to the open row.
-
-A study outside the repository, with the copy's cascode gate set apart from
-the diode's, shows the way out and its limit. At tt, 27 C, 1.2 V, 0.25 V
-across the units gave 11.9 MOhm and 0.30 V gave 16.8 MOhm. At fs, 125 C,
-1.1 V the stack has only 0.51 V above the 0.59 V output, and no split from
-0.17 to 0.35 V across the units gave more than 4.0 MOhm. At that crossing
-the PMOS copy alone caps the OTA's gain at 20 log10(176 uS x 2.96 MOhm) =
-54.3 dB, below the 55 dB budget whatever the NMOS copy gives, so the load's
-bias or sizing must change. The NMOS copy's output resistance is not
-measured yet.
+The cascode gains less than its own gain, (gm_c + gmbs_c) / gds_c = 61,
+would suggest, because the units near VDSsat have a gds of 5.35 uS, seven
+times the whole output conductance of the plain copy (0.76 uS), whose units
+have 0.67 V across them. The `rout-cascode-gain` test asks for ten times
+the plain copy at tt, 27 C, 1.2 V and reads 9.1, and it stands in
+`signoff/pending` as a listed miss.
 
 ## MIM capacitor array
 
