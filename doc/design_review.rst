@@ -16,11 +16,13 @@ The first and second reviews below read an earlier plan with a PMOS input
 pair, which a schematic study of both forms then replaced with the NMOS form
 (PS1 in the plan's review). Their findings are kept as they were found.
 
-At present the ``guard_ring``, ``diffpair`` and ``mirror`` primitives are
-drawn (the mirror with its cascode row and gate input), and ``signoff`` runs
-DRC, LVS and extraction on them, a bench of offset and gm on every pair variant and a
-bench of the copy ratio of every mirror (``doc/prims.md``). The guard-ring
-rule check runs on every built cell. The OTA, its benches and the planted
+At present the ``guard_ring``, ``diffpair``, ``mirror`` and ``mim_array``
+primitives are drawn (the mirror with its cascode row and gate input), and
+``signoff`` runs DRC, LVS and extraction on them. Its benches measure the
+offset and gm of every pair variant, the copy ratio of every mirror, the
+output resistance of the OTA's cascoded copies and the capacitance of every
+MIM group (``doc/prims.md``). The guard-ring rule check runs on every built
+cell. The OTA, its benches and the planted
 faults of the specification do not exist yet. A test that is not built is
 named below together with its row in ``signoff/pending``, and it covers
 nothing until it runs.
@@ -106,7 +108,15 @@ or kept with a written reason, and no requirement was eased.
        LVS in one ``signoff run --only drc,lvs`` on a copy at commit
        44b8737, outside CI. The ``chopper`` and the OTA are
        not built yet, listed as ``unbuilt:chopper`` and
-       ``unbuilt:chopper_ota``.
+       ``unbuilt:chopper_ota``. The cascoded PMOS and NMOS copies read at
+       least 8.09 and 7.63 MOhm at the OTA's balance level over the 45
+       crossings, with their units at the middle of the plan's cascode
+       bias (0.23 and 0.21 V). With the PMOS units at the low end (0.17 V)
+       the PMOS copy falls to 3.86 MOhm at fs, 125 C, 1.1 V. In parallel with
+       the NMOS copy's least figure that gives 2.56 MOhm and 53.1 dB at
+       B gm1 = 176 uS, under the 55 dB budget, so the OTA's PMOS cascode
+       bias must not sit at its low end (``doc/prims.md``, Cascoded
+       mirror characterisation).
    * - DR5
      - A mis-size of both 1:4 copies passes the gain row, and LVS too when one
        variant table feeds both views. With {1 3} in the table the gain stays
