@@ -19,13 +19,14 @@ nominal, with every binding row held from 1.1 to 1.5 V and -40 to 125 C.
 |---|---|---|
 | guard ring | `prims/guard_ring.tcl` | p+ ring in the substrate, n+ ring in an n-well |
 | common-centroid pair | `prims/diffpair.tcl` | ABBA rows, or ABBA over BAAB, with dummies at both ends of every row |
-| ratioed current mirror | `prims/mirror.tcl` | diode input and one or more outputs in one symmetric row of finger pairs (1:4, 1:1, 1:1:4) |
+| ratioed current mirror | `prims/mirror.tcl` | diode or gate input and one or more outputs in one symmetric row of finger pairs (1:4, 1:1, 1:1:4), with an optional cascode row (pfet_01v8_lvt or native) whose inner drains are pins |
 | MIM capacitor array | `prims/mim_array.tcl` | cap_mim_m3_1 units in one or two common-centroid groups with a ring of shorted dummies (0.21 to 3.2 pF) |
 | shared helpers | `prims/draw.tcl` | finger rows, contacts, vias, tracks and pins |
 
 The variants are listed in `prims/variants.tcl`. An illegal parameter (an L
 below 0.35 um, a W below 0.42 um, a finger count that cannot form the
-pattern, a ratio entry below 1, a bulk named as one of the cell's ports,
+pattern, a ratio entry below 1, a cascode of the other polarity, a bulk named as
+one of the cell's ports,
 a MIM unit outside 2 to 30 um, a MIM group off the array's centre)
 stops the generator with an error that names
 the parameter, before anything is drawn. `doc/prims.md` describes each
