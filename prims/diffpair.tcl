@@ -122,12 +122,7 @@ proc diffpair::draw_row {device w l row unit_fingers dummies ring_edge mirrored}
     set tracks {}
 
     # source and drain stripes down to their tracks
-    for {set i 0} {$i < [llength $regions]} {incr i} {
-        set net [lindex $regions $i]
-        set x [prims::region_center $i $l]
-        set y [dict get $drain_tracks $net]
-        prims::stripe $x [expr {$y - $via_reach}] $w
-        prims::via1_at $x $y
+    foreach {net x} [prims::stripe_regions $regions $l $w $drain_tracks] {
         dict lappend tracks $net $x
     }
 

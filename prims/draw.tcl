@@ -272,6 +272,22 @@ proc prims::draw_row {device w l gates} {
     return $length
 }
 
+# Metal1 stripe from each source or drain region down to its net's track at
+# the row-local y that tracks gives; returns {net x ...} in local x
+proc prims::stripe_regions {regions l w tracks} {
+    set via_reach [expr {[rule via] / 2.0 + 0.085}]
+    set taps {}
+    for {set i 0} {$i < [llength $regions]} {incr i} {
+        set net [lindex $regions $i]
+        set x [region_center $i $l]
+        set y [dict get $tracks $net]
+        stripe $x [expr {$y - $via_reach}] $w
+        via1_at $x $y
+        lappend taps $net $x
+    }
+    return $taps
+}
+
 # Poly strap over a run of gates with one contact at x, centred at local y
 proc prims::gate_strap {l first last x y} {
     set half [expr {[rule contact] / 2.0}]

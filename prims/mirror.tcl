@@ -260,13 +260,8 @@ proc mirror::draw_islands {info w l islands origin flip tracks gate_tracks dummi
         set length [prims::draw_row $info $w $l $gates]
 
         # source and drain stripes to their tracks
-        for {set i 0} {$i < [llength $regions]} {incr i} {
-            set net [lindex $regions $i]
-            set x [prims::region_center $i $l]
-            set y [dict get $tracks $net]
-            prims::stripe $x [expr {$y - $via_reach}] $w
-            prims::via1_at $x $y
-            dict lappend taps $net [prims::to_global $y] [prims::to_global_x $x]
+        foreach {net x} [prims::stripe_regions $regions $l $w $tracks] {
+            dict lappend taps $net [prims::to_global [dict get $tracks $net]] [prims::to_global_x $x]
         }
 
         # each finger pair strapped in poly and taken to its gate track
