@@ -154,9 +154,10 @@ A native is refused as the diode of a mirror, because it conducts at VGS = 0
 and its VGS at a mirror's current density can be negative, which a diode
 connection cannot hold.
 
-The xschem symbols `xschem/mirror.sym` (one output) and `xschem/mirror2.sym`
-(two outputs) take the cell name as their `cell` attribute, with the ports
-in the order of the table above.
+The xschem symbols `xschem/mirror.sym` (one output), `xschem/mirror2.sym`
+(two outputs), `xschem/mirror_cas.sym` (one output with its cascode row) and
+`xschem/mirror_gate.sym` (one output with a gate input) take the cell name as
+their `cell` attribute, with the ports in the order of the table above.
 
 ## Variants
 
