@@ -31,10 +31,15 @@ set cascoded {
     n_w18_l3_cas    mirror_n_1to1_w18_l3_cas    {1} 4
 }
 
+# the tail, whose gate comes from one kit unit diode-connected in the bench
+set gated {
+    n_gate_4        mirror_n_gate_4_w0p42_l0p35 {4} 1
+}
+
 # cells each bench instantiates
 set bench_cells [dict create \
     dp [lmap {tag cell fingers model cm} $pairs {set cell}] \
-    mirror [lmap {tag cell ratios fingers} [concat $mirrors $cascoded] {set cell}] \
+    mirror [lmap {tag cell ratios fingers} [concat $mirrors $cascoded $gated] {set cell}] \
     rout {mirror_p_1to4_w6p4_l1p5_cas mirror_p_1to4_w6p4_l1p5 mirror_n_1to1_w18_l3_cas}]
 
 proc read_file {path} {
@@ -132,7 +137,7 @@ foreach {tag cell fingers model cm} $pairs {
 # enough to catch an output of twice the units or a swapped input and output
 
 set mirror_figures {}
-foreach {tag cell ratios fingers} [concat $mirrors $cascoded] {
+foreach {tag cell ratios fingers} [concat $mirrors $cascoded $gated] {
     test copy-ratio-$tag "copy ratios of $cell match its widths" -body {
         if {![llength $mirror_figures]} {
             set mirror_figures [run_bench mirror {} ""]

@@ -176,6 +176,27 @@ T {One servo drives both native gates and holds the
 diode's own VDS at 0.14 V, the least that the OTA's
 native bias gives its mirror (0.14 to 0.28 V), where
 the units sit closest to the edge of saturation.} 4850 320 0 0 0.3 0.3 {}
+C {mirror_gate.sym} 3500 600 0 0 {name=Xn_gate_4 cell=mirror_n_gate_4_w0p42_l0p35}
+C {lab_pin.sym} 3600 580 0 1 {name=p91 lab=out1_n_gate_4}
+C {lab_pin.sym} 3400 580 0 0 {name=p92 lab=in_n_gate_4}
+C {lab_pin.sym} 3500 680 0 0 {name=l91 lab=0}
+C {lab_pin.sym} 3560 680 0 1 {name=l92 lab=0}
+C {isource.sym} 3250 500 0 0 {name=Iref_n_gate_4 value=1u}
+C {lab_pin.sym} 3250 470 0 0 {name=p93 lab=vdd}
+C {lab_pin.sym} 3250 530 0 0 {name=p94 lab=in_n_gate_4}
+C {vsource.sym} 3700 700 2 0 {name=Vout1_n_gate_4 value=0 savecurrent=false}
+C {lab_pin.sym} 3700 670 0 1 {name=p95 lab=out1_n_gate_4}
+C {lab_pin.sym} 3700 730 0 1 {name=p96 lab=hold_n_gate_4}
+C {vcvs.sym} 3700 850 0 0 {name=Eout1_n_gate_4 value=1}
+C {lab_pin.sym} 3700 820 0 1 {name=p97 lab=hold_n_gate_4}
+C {lab_pin.sym} 3660 830 0 0 {name=p98 lab=in_n_gate_4}
+C {lab_pin.sym} 3660 870 0 0 {name=p99 lab=0}
+C {gnd.sym} 3700 880 0 0 {name=l93 lab=0}
+T {The tail has no diode of its own, so one kit unit of the
+same size, diode-connected in the bench, drives its gate.} 3250 380 0 0 0.3 0.3 {}
+C {code_shown.sym} 3250 950 0 0 {name=tail_diode only_toplevel=true value="
+XMdiode_n_gate_4 in_n_gate_4 in_n_gate_4 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+"}
 C {code_shown.sym} -420 320 0 0 {name=control only_toplevel=true value="
 * Newton can settle a servoed cascoded diode on a false root with in far
 * beyond the rails, so in starts near its real level and each cascoded
@@ -206,6 +227,8 @@ let ratio_n_w2_l1_2 = i(Vout2_n_w2_l1) / 1e-6
 print ratio_n_w2_l1_2
 let vgs_n_w2_l1_mv = v(in_n_w2_l1) * 1000
 print vgs_n_w2_l1_mv
+let ratio_n_gate_4 = i(Vout1_n_gate_4) / 1e-6
+print ratio_n_gate_4
 let vgs_p_w6p4_l1p5_cas_mv = (v(vdd) - v(in_p_w6p4_l1p5_cas)) * 1000
 print vgs_p_w6p4_l1p5_cas_mv
 if vgs_p_w6p4_l1p5_cas_mv > 0 & vgs_p_w6p4_l1p5_cas_mv < v(vdd) * 1000

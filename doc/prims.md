@@ -465,9 +465,14 @@ near the top of the range would push that cascode out of saturation.
 |---|---|---|---|
 | `copy_p_w6p4_l1p5_cas` | `mirror_p_1to4_w6p4_l1p5_cas` | 3.9 to 4.1 | 4.0000 to 4.0001 |
 | `copy_n_w18_l3_cas` | `mirror_n_1to1_w18_l3_cas` | 0.975 to 1.025 | 0.99999 to 1.00000 |
+| `copy_n_gate_4` | `mirror_n_gate_4_w0p42_l0p35` | 3.9 to 4.1 | 4.0000 |
 
-The results are from `signoff run signoff/prims.toml -j 2 --only spec` at
-commit 886120b, on the extracted netlists. Both sides see the same cascode
+The OTA's tail has no diode, so the bench drives its gate from one kit unit
+of the same size (0.42/0.35), diode-connected, with a 1 uA reference, and
+holds the tail's drain at that diode's voltage. The first two results are
+from `signoff run signoff/prims.toml -j 2 --only spec` at commit 886120b,
+the tail's from `signoff sim signoff/prims.toml mirror --corner X` for each
+of the five corners at commit TAIL, all on the extracted netlists. Both sides see the same cascode
 bias and the same drain voltage, so the ratio is exact, as in the plain
 mirrors, and the `copy-ratio` tests compare it with the ratio of widths.
 The rows see a wrong unit count or a swapped connection but not the output
