@@ -472,9 +472,11 @@ of the same size (0.42/0.35), diode-connected, with a 1 uA reference, and
 holds the tail's drain at that diode's voltage. The first two results are
 from `signoff run signoff/prims.toml -j 2 --only spec` at commit 886120b,
 the tail's from `signoff sim signoff/prims.toml mirror --corner X` for each
-of the five corners at commit TAIL, all on the extracted netlists. Both sides see the same cascode
-bias and the same drain voltage, so the ratio is exact, as in the plain
-mirrors, and the `copy-ratio` tests compare it with the ratio of widths.
+of the five corners at commit 7b28578, all on the extracted netlists. In
+the cascoded mirrors both sides see the same cascode bias and the same
+drain voltage, and the tail and its diode are units of one size, so every
+ratio is exact, as in the plain mirrors. The `copy-ratio` tests compare each
+with the ratio of widths.
 The rows see a wrong unit count or a swapped connection but not the output
 resistance, which has a bench of its own.
 
