@@ -197,21 +197,8 @@ proc diffpair {cell parameters} {
 
     # spines join every row's tracks of a net
     prims::set_row 0 1
-    set spine_half [expr {[prims::rule spine] / 2.0}]
-    set via_reach [expr {[prims::rule via] / 2.0 + 0.085}]
-    set x [expr {$length + 0.6}]
-    foreach net $nets {
-        set ys {}
-        foreach entry [dict get $tracks $net] {
-            lassign $entry y x0
-            prims::track $y [expr {$x0 - $via_reach}] [expr {$x + $spine_half}]
-            prims::via1_at $x $y
-            lappend ys $y
-        }
-        prims::spine $net $x $ys
-        set x [expr {$x + [prims::rule spine_pitch]}]
-    }
-    set inner_right [expr {$x - [prims::rule spine_pitch] + $spine_half + 0.5}]
+    set taps [dict map {net entries} $tracks {concat {*}$entries}]
+    set inner_right [expr {[prims::spines [expr {$length + 0.6}] $nets $taps] + 0.5}]
 
     guard_ring::around $ring_type -0.5 0 $inner_right $inner_top $ring_w $bulk
     return $cell

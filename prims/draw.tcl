@@ -355,6 +355,31 @@ proc prims::spine {net x ys} {
     pin $net metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }
 
+# A metal1 spine a net from x on, one pitch apart, each joined by metal2 to
+# its net's taps ({y x ...} in global um, a track a y from its leftmost
+# tap). Returns the right edge of the last spine.
+proc prims::spines {x nets taps} {
+    set via_reach [expr {[rule via] / 2.0 + 0.085}]
+    set half [expr {[rule spine] / 2.0}]
+    foreach net $nets {
+        set starts {}
+        foreach {y x0} [dict get $taps $net] {
+            if {![dict exists $starts $y] || $x0 < [dict get $starts $y]} {
+                dict set starts $y $x0
+            }
+        }
+        set ys {}
+        dict for {y x0} $starts {
+            track $y [expr {$x0 - $via_reach}] [expr {$x + $half}]
+            via1_at $x $y
+            lappend ys $y
+        }
+        spine $net $x $ys
+        set x [expr {$x + [rule spine_pitch]}]
+    }
+    return [expr {$x - [rule spine_pitch] + $half}]
+}
+
 # Metal2 track centred at local y from x0 to x1
 proc prims::track {y x0 x1} {
     set half [expr {[rule track] / 2.0}]

@@ -359,26 +359,8 @@ proc mirror {cell parameters} {
     }
 
     # tracks to metal1 spines at the right, which carry the pins
-    set via_reach [expr {[prims::rule via] / 2.0 + 0.085}]
-    set spine_half [expr {[prims::rule spine] / 2.0}]
-    set x [expr {$width + 0.6}]
-    foreach net [concat s [lrange [mirror::ports $parameters] 0 end-2]] {
-        set starts {}
-        foreach {y x0} [dict get $taps $net] {
-            if {![dict exists $starts $y] || $x0 < [dict get $starts $y]} {
-                dict set starts $y $x0
-            }
-        }
-        set ys {}
-        dict for {y x0} $starts {
-            prims::track $y [expr {$x0 - $via_reach}] [expr {$x + $spine_half}]
-            prims::via1_at $x $y
-            lappend ys $y
-        }
-        prims::spine $net $x $ys
-        set x [expr {$x + [prims::rule spine_pitch]}]
-    }
-    set inner_right [expr {$x - [prims::rule spine_pitch] + $spine_half + 0.5}]
+    set nets [concat s [lrange [mirror::ports $parameters] 0 end-2]]
+    set inner_right [expr {[prims::spines [expr {$width + 0.6}] $nets $taps] + 0.5}]
 
     guard_ring::around $ring_type -0.5 0 $inner_right $top $ring_w $bulk
     return $cell
