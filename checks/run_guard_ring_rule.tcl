@@ -7,6 +7,7 @@ set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python
 
 if {[catch {
     source [file join $here .. prims draw.tcl]
+    source [file join $here tally.tcl]
     prims::variants
 } variants]} {
     puts "FAIL guard_ring_rule: $variants"
@@ -33,9 +34,4 @@ foreach entry $variants {
         incr failed
     }
 }
-if {$passed + $failed == 0} {
-    puts "FAIL guard_ring_rule: no cell in the variant table"
-    incr failed
-}
-puts "guard_ring_rule: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+tally_exit guard_ring_rule $passed $failed "no cell in the variant table"

@@ -8,6 +8,7 @@ set gds_dir [expr {[info exists ::env(GDS)] ? $::env(GDS) : "build/gds"}]
 # and counted as failures.
 if {[catch {
     source [file join $here ring_net.tcl]
+    source [file join $here tally.tcl]
     source [file join $here .. prims draw.tcl]
     prims::variants
 } variants]} {
@@ -31,9 +32,4 @@ foreach entry $variants {
         incr passed
     }
 }
-if {$passed + $failed == 0} {
-    puts "FAIL ring_net: no guard_ring variant in the table"
-    incr failed
-}
-puts "ring_net: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+tally_exit ring_net $passed $failed "no guard_ring variant in the table"
