@@ -6,8 +6,8 @@ namespace import ::tcltest::*
 # need the bench decks and schematics that make views writes into build/.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests bench_run.tcl]
 set work [makeDirectory bench_runs]
-set runs 0
 
 # bench tag, cell, fingers a device, model, common-mode node
 set pairs {
@@ -42,42 +42,9 @@ set bench_cells [dict create \
     mirror [lmap {tag cell ratios fingers} [concat $mirrors $cascoded $gated] {set cell}] \
     rout {mirror_p_1to4_w6p4_l1p5_cas mirror_p_1to4_w6p4_l1p5 mirror_n_1to1_w18_l3_cas}]
 
-proc read_file {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
 # Run a bench deck with its sources replaced as asked; returns the printed figures
 proc run_bench {bench replacements extra} {
-    set deck [read_file [file join $::root build benches $bench.spice]]
-    set deck [string map $replacements $deck]
-    set deck [string map [list ".endc" "$extra\n.endc"] $deck]
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set header [list "* $bench second simulation" ".lib $lib tt"]
-    foreach cell [dict get $::bench_cells $bench] {
-        lappend header ".include [file join $::root build spice $cell.spice]"
-    }
-    lappend header ".param vdd=1.2" ".temp 27" ".option seed=1"
-    set header [join $header \n]
-    set dir [file join $::work $bench[incr ::runs]]
-    file mkdir $dir
-    set file [open [file join $dir run.sp] w]
-    puts $file "$header\n[regsub {^[^\n]*\n} $deck {}]"
-    close $file
-    set file [open [file join $dir .spiceinit] w]
-    puts $file "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $file
-    set here [pwd]
-    cd $dir
-    catch {exec ngspice -b run.sp 2>@1} output
-    cd $here
-    set figures {}
-    foreach {-> name value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)$} $output] {
-        dict set figures $name $value
-    }
-    return $figures
+    run_deck $::root $::work $bench [dict get $::bench_cells $bench] $replacements $extra
 }
 
 proc near {value expected tolerance} {

@@ -7,8 +7,8 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root prims mim_array.tcl]
+source [file join $root tests bench_run.tcl]
 set work [makeDirectory mim_runs]
-set runs 0
 
 # figure, cell, unit size, units in the group
 set groups {
@@ -19,44 +19,11 @@ set groups {
     c_4x6_pf   mim_4x6_w6p5_l6p5 6.5 24
 }
 
-proc read_file {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
 # Run the bench with its deck and schematics changed as asked; returns the
 # printed figures
 proc run_bench {deck_map {schematic_map {}}} {
-    set dir [file join $::work run[incr ::runs]]
-    file mkdir $dir
-    set deck [string map $deck_map [read_file [file join $::root build benches mim.spice]]]
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set header [list "* mim second simulation" ".lib $lib tt"]
-    foreach cell [lsort -unique [lmap {figure cell size units} $::groups {set cell}]] {
-        set text [read_file [file join $::root build spice $cell.spice]]
-        set file [open [file join $dir $cell.spice] w]
-        puts $file [string map $schematic_map $text]
-        close $file
-        lappend header ".include [file join $dir $cell.spice]"
-    }
-    lappend header ".param vdd=1.2" ".temp 27" ".option seed=1"
-    set file [open [file join $dir run.sp] w]
-    puts $file "[join $header \n]\n[regsub {^[^\n]*\n} $deck {}]"
-    close $file
-    set file [open [file join $dir .spiceinit] w]
-    puts $file "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $file
-    set here [pwd]
-    cd $dir
-    catch {exec ngspice -b run.sp 2>@1} output
-    cd $here
-    set figures {}
-    foreach {-> name value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)$} $output] {
-        dict set figures $name $value
-    }
-    return $figures
+    set cells [lsort -unique [lmap {figure cell size units} $::groups {set cell}]]
+    run_deck $::root $::work mim $cells $deck_map "" $schematic_map
 }
 
 # A figure in pF against a hand value in fF; returns ok or what is wrong

@@ -1,0 +1,46 @@
+# Second simulations of a bench deck with plain ngspice at tt, 27 C, 1.2 V and
+# no mismatch, on the schematics that make views writes into build/
+
+proc read_file {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# Run the deck of bench from build/benches in a new folder under work, with
+# its text replaced as deck_map asks and extra lines before .endc, on copies
+# of the cells' schematics replaced as schematic_map asks; returns the
+# printed figures
+proc run_deck {root work bench cells deck_map extra {schematic_map {}}} {
+    set dir [file join $work $bench[incr ::bench_runs]]
+    file mkdir $dir
+    set deck [read_file [file join $root build benches $bench.spice]]
+    set deck [string map $deck_map $deck]
+    set deck [string map [list ".endc" "$extra\n.endc"] $deck]
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set header [list "* $bench second simulation" ".lib $lib tt"]
+    foreach cell $cells {
+        set text [read_file [file join $root build spice $cell.spice]]
+        set file [open [file join $dir $cell.spice] w]
+        puts $file [string map $schematic_map $text]
+        close $file
+        lappend header ".include [file join $dir $cell.spice]"
+    }
+    lappend header ".param vdd=1.2" ".temp 27" ".option seed=1"
+    set file [open [file join $dir run.sp] w]
+    puts $file "[join $header \n]\n[regsub {^[^\n]*\n} $deck {}]"
+    close $file
+    set file [open [file join $dir .spiceinit] w]
+    puts $file "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $file
+    set here [pwd]
+    cd $dir
+    catch {exec ngspice -b run.sp 2>@1} output
+    cd $here
+    set figures {}
+    foreach {-> name value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)$} $output] {
+        dict set figures $name $value
+    }
+    return $figures
+}
