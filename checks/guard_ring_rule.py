@@ -1,5 +1,6 @@
 # Every transistor must sit in a closed tap ring of its own type: p+ in the
-# substrate around an NMOS, n+ in the n-well around a PMOS.
+# substrate around an NMOS, n+ in the n-well around a PMOS. In a cell without
+# transistors every tap ring must be closed on its own.
 
 import argparse
 import math
@@ -135,6 +136,24 @@ class Ring:
             self.closings[size] = self.region.sized(size).sized(-size).hulls()
         return (diffusion - self.closings[size]).is_empty()
 
+    # A lone ring is probed at the middle of its bounding box, which the
+    # outline of the closed ring encloses once the gap is bridged. The closing
+    # at that size must still leave the middle open, because a tap strip, or a
+    # ring whose inside is narrower than its gap, is filled solid there.
+    def own_gap(self):
+        """Widest gap in um of the ring alone, 0 when closed, None when it forms no ring"""
+        if not self.holes.is_empty():
+            return 0.0
+        middle = self.region.bbox().center()
+        probe = db.Region(db.Box(middle.x - 1, middle.y - 1, middle.x + 1, middle.y + 1))
+        gap = self.gap(probe)
+        if gap is None:
+            return None
+        size = int(round(gap / 2 / self.dbu))
+        if not (probe & self.region.sized(size).sized(-size)).is_empty():
+            return None
+        return gap
+
 
 def unclassified_reason(gate, nwell, nsdm, psdm):
     if gate.outside(nwell).is_empty() and gate.inside(nwell).is_empty():
@@ -148,20 +167,54 @@ def unclassified_reason(gate, nwell, nsdm, psdm):
     return f"{where} under both implants"
 
 
-def check(layout, top, schematic):
-    dbu = layout.dbu
-    layers = {name: shapes(layout, top, name) for name in LAYERS}
-    nwell, nsdm, psdm = layers["nwell"], layers["nsdm"], layers["psdm"]
-    tap = layers["tap"]
+def stray_tap_reason(tap, nwell):
+    if tap.outside(nwell).is_empty() and tap.inside(nwell).is_empty():
+        return "partly in n-well"
+    if tap.inside(nwell).is_empty():
+        return "outside n-well without p+ implant"
+    return "in n-well without n+ implant"
 
-    # devices
-    gates = (layers["poly"] & layers["diff"]).merged()
+
+def lone_rings(rings, tap, nwell, dbu):
+    """Lines, ring counts by type, failing count and widest gap of the tap rings of a cell without transistors"""
+    lines = []
+    problems = []
+    stray = tap - rings["nmos"].region - rings["pmos"].region
+    for polygon in sorted(stray.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
+        region = db.Region(polygon)
+        lines.append(f"unclassified tap at {location(region, dbu)}: {stray_tap_reason(region, nwell)}")
+    if lines:
+        problems.append(f"{len(lines)} unclassified tap{plural(len(lines))}")
+
+    # every merged tap polygon of a type is one ring
+    counts = {}
+    results = []
+    for kind in ("nmos", "pmos"):
+        pieces = list(rings[kind].region.each())
+        counts[RING_NAMES[kind]] = len(pieces)
+        for polygon in pieces:
+            region = db.Region(polygon)
+            results.append((RING_NAMES[kind], region, Ring(region, dbu).own_gap()))
+    results.sort(key=lambda item: (item[1].bbox().left, item[1].bbox().bottom))
+
+    failing = 0
+    widest = 0.0
+    for name, region, gap in results:
+        if gap is None:
+            lines.append(f"{name} tap at {location(region, dbu)}: no ring")
+            widest = math.inf
+        elif gap > 0:
+            lines.append(f"{name} tap at {location(region, dbu)}: ring gap {number(gap)} um")
+            widest = max(widest, gap)
+        failing += gap != 0
+    return lines, problems, counts, failing, widest
+
+
+def ringed_devices(gates, layers, rings, dbu):
+    """Lines, problems, failing count and widest gap of the transistors of a cell"""
+    nwell, nsdm, psdm = layers["nwell"], layers["nsdm"], layers["psdm"]
     nmos = gates.outside(nwell).inside(nsdm).not_overlapping(psdm)
     pmos = gates.inside(nwell).inside(psdm).not_overlapping(nsdm)
-    rings = {
-        "nmos": Ring((tap & psdm) - nwell, dbu),
-        "pmos": Ring(tap & nsdm & nwell, dbu),
-    }
 
     lines = []
     problems = []
@@ -197,6 +250,25 @@ def check(layout, top, schematic):
             lines.append(f"{kind} at {location(gate, dbu)}: ring gap {number(gap)} um")
             widest = max(widest, gap)
         failing += gap != 0
+    return lines, problems, failing, widest
+
+
+def check(layout, top, schematic):
+    dbu = layout.dbu
+    layers = {name: shapes(layout, top, name) for name in LAYERS}
+    nwell, nsdm, psdm = layers["nwell"], layers["nsdm"], layers["psdm"]
+    tap = layers["tap"]
+
+    gates = (layers["poly"] & layers["diff"]).merged()
+    rings = {
+        "nmos": Ring((tap & psdm) - nwell, dbu),
+        "pmos": Ring(tap & nsdm & nwell, dbu),
+    }
+    counts = {}
+    if gates.is_empty():
+        lines, problems, counts, failing, widest = lone_rings(rings, tap, nwell, dbu)
+    else:
+        lines, problems, failing, widest = ringed_devices(gates, layers, rings, dbu)
 
     # gate count against the schematic
     devices = gates.count()
@@ -206,11 +278,17 @@ def check(layout, top, schematic):
             lines.append(f"layout has {devices} gate{plural(devices)}, schematic {schematic} has {transistors} transistor{plural(transistors)}")
             problems.append("gate count differs from the schematic")
 
-    widest_text = f"over {number(MAX_GAP)}" if widest == math.inf else number(widest)
-    summary = f"{devices} device{plural(devices)}"
-    if failing:
-        summary += f", {failing} failing"
-    summary += f", widest gap {widest_text} um"
+    if gates.is_empty() and not any(counts.values()):
+        summary = "no transistor and no guard ring"
+    else:
+        widest_text = f"over {number(MAX_GAP)}" if widest == math.inf else number(widest)
+        summary = f"{devices} device{plural(devices)}"
+        for name, count in counts.items():
+            if count:
+                summary += f", {count} {name} ring{plural(count)}"
+        if failing:
+            summary += f", {failing} failing"
+        summary += f", widest gap {widest_text} um"
     summary = ", ".join([summary] + problems)
     return lines, summary, not failing and not problems
 

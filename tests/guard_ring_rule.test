@@ -107,6 +107,64 @@ test rule-hierarchy "cells placed in the top cell, one without a ring" -body {
 } -result "exit 1\nnmos at 0.5, 6.3 um: no p+ ring
 FAIL guard_ring_rule hierarchy: 3 devices, 1 failing, widest gap over 5 um"
 
+# rings without transistors
+test rule-lone-p-closed "a closed p+ ring alone" -body {
+    rule lone_p_closed
+} -result "exit 0\nPASS guard_ring_rule lone_p_closed: 0 devices, 1 p+ ring, widest gap 0 um"
+test rule-lone-n-closed "a closed n+ ring alone in its n-well" -body {
+    rule lone_n_closed
+} -result "exit 0\nPASS guard_ring_rule lone_n_closed: 0 devices, 1 n+ ring, widest gap 0 um"
+test rule-lone-p-gap "a p+ ring alone with a gap of 0.005 um" -body {
+    measured lone_p_gap_grid 0.005
+} -result ok
+test rule-lone-n-gap "an n+ ring alone with a gap of 0.005 um" -body {
+    measured lone_n_gap_grid 0.005
+} -result ok
+test rule-lone-gap-under-max "a ring alone with a gap of 4.995 um" -body {
+    measured lone_gap_under_max 4.995
+} -result ok
+test rule-lone-gap-over-max "a ring alone with a gap of 5.005 um" -body {
+    rule lone_gap_over_max
+} -result "exit 1\np+ tap at 5.5, 3.5 um: no ring
+FAIL guard_ring_rule lone_gap_over_max: 0 devices, 1 p+ ring, 1 failing, widest gap over 5 um"
+test rule-lone-widest-right "two rings alone, gaps of 0.3 and 0.8 um" -body {
+    rule lone_gaps_wide_right
+} -result "exit 1\np+ tap at 0.5, 0.3 um: ring gap 0.3 um
+p+ tap at 5.5, 0.3 um: ring gap 0.8 um
+FAIL guard_ring_rule lone_gaps_wide_right: 0 devices, 2 p+ rings, 2 failing, widest gap 0.8 um"
+test rule-lone-widest-left "two rings alone, gaps of 0.8 and 0.3 um" -body {
+    rule lone_gaps_wide_left
+} -result "exit 1\np+ tap at 0.5, 0.3 um: ring gap 0.8 um
+p+ tap at 5.5, 0.3 um: ring gap 0.3 um
+FAIL guard_ring_rule lone_gaps_wide_left: 0 devices, 2 p+ rings, 2 failing, widest gap 0.8 um"
+test rule-lone-both-types "a closed p+ ring and an n+ ring with a gap of 0.3 um" -body {
+    rule lone_p_and_n
+} -result "exit 1\nn+ tap at 5.5, 0.3 um: ring gap 0.3 um
+FAIL guard_ring_rule lone_p_and_n: 0 devices, 1 p+ ring, 1 n+ ring, 1 failing, widest gap 0.3 um"
+
+# Each piece is closed on its own, so a ring cut twice reads as two pieces
+# that form no ring rather than as its two gaps.
+test rule-lone-halves "a ring cut in its lower and upper sides" -body {
+    rule lone_ring_halves
+} -result "exit 1\np+ tap at -0.22, 0.3 um: no ring
+p+ tap at 1.222, 0.3 um: no ring
+FAIL guard_ring_rule lone_ring_halves: 0 devices, 2 p+ rings, 2 failing, widest gap over 5 um"
+test rule-tap-strip "a p+ tap strip alone" -body {
+    rule tap_strip
+} -result "exit 1\np+ tap at 1.5, 0.17 um: no ring
+FAIL guard_ring_rule tap_strip: 0 devices, 1 p+ ring, 1 failing, widest gap over 5 um"
+test rule-lone-n-no-well "an n+ tap ring alone without its n-well" -body {
+    rule lone_n_no_well
+} -result "exit 1\nunclassified tap at 0.5, 0.3 um: outside n-well without p+ implant
+FAIL guard_ring_rule lone_n_no_well: no transistor and no guard ring, 1 unclassified tap"
+test rule-no-transistor-no-ring "a MIM plate, with neither transistor nor tap" -body {
+    rule mim_plate
+} -result "exit 0\nPASS guard_ring_rule mim_plate: no transistor and no guard ring"
+test rule-no-transistor-schematic "a MIM plate against a schematic with one transistor" -body {
+    rule mim_plate --schematic $root/tests/cases/ring_rule_one.spice
+} -match glob -result "exit 1\nlayout has 0 gates, schematic */ring_rule_one.spice has 1 transistor
+FAIL guard_ring_rule mim_plate: no transistor and no guard ring, gate count differs from the schematic"
+
 # layouts the check cannot judge
 test rule-no-gds "a GDS that is not there" -body {
     rule not_drawn

@@ -11,6 +11,8 @@ POLY = (66, 20)
 NWELL = (64, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
+MET3 = (70, 20)
+CAPM = (89, 44)
 
 IMPLANT_MARGIN = 0.125
 WELL_MARGIN = 0.18
@@ -45,16 +47,17 @@ def transistor(case, kind, x, y, implant=True):
         case.grown(NWELL, x, y, x + 1.0, y + 0.6, WELL_MARGIN)
 
 
-# Tap ring with its inner edge 0.6 um from the diffusion at x, y. A gap is cut
-# out of the lower side from its middle to the right, so an odd gap in grid
-# steps is not rounded when the halves snap to the 1 nm database unit. The
-# n-well covers the ring and its inside (well="full"), the ring only
-# (well="sides") or nothing (well="none"), by default full for an n+ ring.
-def ring(case, kind, x, y, gap=0.0, well=None):
+# Tap ring with its inner edge 0.6 um from the diffusion at x, y, of the
+# transistor's size unless given. A gap is cut out of the lower side from its
+# middle to the right, so an odd gap in grid steps is not rounded when the
+# halves snap to the 1 nm database unit. The n-well covers the ring and its
+# inside (well="full"), the ring only (well="sides") or nothing (well="none"),
+# by default full for an n+ ring.
+def ring(case, kind, x, y, gap=0.0, well=None, width=1.0, height=0.6):
     if well is None:
         well = "full" if kind == "n" else "none"
     x0, y0 = x - 0.6, y - 0.6
-    x1, y1 = x + 1.6, y + 1.2
+    x1, y1 = x + width + 0.6, y + height + 0.6
     ox0, oy0 = x0 - RING_WIDTH, y0 - RING_WIDTH
     ox1, oy1 = x1 + RING_WIDTH, y1 + RING_WIDTH
     middle = (x0 + x1) / 2
@@ -116,6 +119,44 @@ def cases():
         for x, gap in zip((0, 5), gaps):
             transistor(pair, "n", x, 0)
             ring(pair, "p", x, 0, gap=gap)
+
+    # lone rings, no transistor: name, ring, gap, size of the inside
+    lone = (
+        ("lone_p_closed", "p", 0.0, None),
+        ("lone_n_closed", "n", 0.0, None),
+        ("lone_p_gap_grid", "p", 0.005, None),
+        ("lone_n_gap_grid", "n", 0.005, None),
+        ("lone_gap_under_max", "p", 4.995, (11.0, 7.0)),
+        ("lone_gap_over_max", "p", 5.005, (11.0, 7.0)),
+    )
+    for name, kind, gap, size in lone:
+        width, height = size or (1.0, 0.6)
+        ring(case(name), kind, 0, 0, gap=gap, width=width, height=height)
+
+    for name, gaps in (("lone_gaps_wide_right", (0.3, 0.8)), ("lone_gaps_wide_left", (0.8, 0.3))):
+        pair = case(name)
+        for x, gap in zip((0, 5), gaps):
+            ring(pair, "p", x, 0, gap=gap)
+
+    both = case("lone_p_and_n")
+    ring(both, "p", 0, 0)
+    ring(both, "n", 5, 0, gap=0.3)
+
+    # a p+ ring cut by 0.005 um in its lower and upper sides, so in two pieces
+    halves = case("lone_ring_halves")
+    for side in ((-0.94, -0.94, -0.6, 1.54), (-0.6, -0.94, 0.5, -0.6), (-0.6, 1.2, 0.5, 1.54),
+                 (1.6, -0.94, 1.94, 1.54), (0.505, -0.94, 1.6, -0.6), (0.505, 1.2, 1.6, 1.54)):
+        halves.rect(TAP, *side)
+        halves.grown(PSDM, *side, IMPLANT_MARGIN)
+
+    # an n+ ring with no n-well, a p+ tap strip, and a MIM plate without tap
+    ring(case("lone_n_no_well"), "n", 0, 0, well="none")
+    strip = case("tap_strip")
+    strip.rect(TAP, 0, 0, 3, RING_WIDTH)
+    strip.grown(PSDM, 0, 0, 3, RING_WIDTH, IMPLANT_MARGIN)
+    plate = case("mim_plate")
+    plate.rect(MET3, 0, 0, 5.5, 5.5)
+    plate.rect(CAPM, 0.25, 0.25, 5.25, 5.25)
 
     # placed cells, one turned and one without a ring
     placed = case("hierarchy")
