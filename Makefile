@@ -21,6 +21,7 @@ views: layout schematics benches
 # layouts
 layout: build/gds/.done
 build/gds/.done: $(GENERATORS)
+	@rm -f $@
 	@mkdir -p build/gds
 	OUT=build/gds $(MAGIC) prims/build_layout.tcl </dev/null >build/layout.log 2>&1 \
 	    || { grep -E '^(error|  )' build/layout.log; exit 1; }

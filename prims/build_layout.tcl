@@ -9,6 +9,11 @@ proc build {out wanted} {
     set failed 0
     foreach entry [prims::variants $wanted] {
         lassign $entry cell primitive parameters
+
+        # A GDS left from an earlier build would pass for this one if it fails.
+        set gds [file join $out $cell.gds]
+        file delete -force $gds
+
         if {[catch {$primitive $cell $parameters} message]} {
             puts stderr "error: $cell: $message"
             set failed 1
@@ -24,11 +29,19 @@ proc build {out wanted} {
             foreach {why boxes} [drc listall why] {
                 puts stderr "  $why: [llength $boxes]: [lrange $boxes 0 2]"
             }
-            select top cell
+            drc off
             set failed 1
+            continue
         }
         drc off
-        gds write [file join $out $cell.gds]
+
+        # Magic reports a GDS it cannot open but returns no error.
+        gds write $gds
+        if {![file exists $gds]} {
+            puts stderr "error: $cell: $gds was not written"
+            set failed 1
+            continue
+        }
         puts "wrote $cell"
     }
     return $failed

@@ -174,7 +174,7 @@ proc diffpair {cell parameters} {
     prims::new_cell $cell
     set bottom [diffpair::local_bottom]
     set top [diffpair::local_top $w]
-    set ring_edge [expr {$bottom - $ring_w / 2.0}]
+    set ring_edge [prims::snap [expr {$bottom - $ring_w / 2.0}]]
     set height [expr {$top - $bottom}]
 
     # rows, the second one mirrored so both gate track groups meet in the middle

@@ -53,16 +53,18 @@ proc guard_ring::ring {type x0 y0 x1 y1 width} {
         }
     }
 
-    # contact strips stop short of the corners
+    # Contact strips stop short of the corners. A width of an odd number of
+    # grid steps puts the centre line between two grid points, so the strip
+    # is centred on the nearest grid point to keep its cuts full width.
     set inset [expr {$width + 0.1}]
     foreach side $sides {
         lassign $side sx0 sy0 sx1 sy1 horizontal
         if {$horizontal} {
-            set yc [expr {($sy0 + $sy1) / 2.0}]
+            set yc [prims::snap [expr {($sy0 + $sy1) / 2.0}]]
             set box [list [expr {$sx0 + $inset}] [expr {$yc - $half}] \
                 [expr {$sx1 - $inset}] [expr {$yc + $half}]]
         } else {
-            set xc [expr {($sx0 + $sx1) / 2.0}]
+            set xc [prims::snap [expr {($sx0 + $sx1) / 2.0}]]
             set box [list [expr {$xc - $half}] [expr {$sy0 + 0.1}] \
                 [expr {$xc + $half}] [expr {$sy1 - 0.1}]]
         }

@@ -333,7 +333,7 @@ proc mirror {cell parameters} {
         set unit_start 0.0
     }
     lassign [mirror::draw_islands $info $w $l $unit_islands $origin 1 $tracks $gate_tracks \
-        $dummies [expr {$bottom - $ring_w / 2.0}] $unit_start] right taps
+        $dummies [prims::snap [expr {$bottom - $ring_w / 2.0}]] $unit_start] right taps
     set top [expr {$origin + $gate_track + $margin}]
 
     # cascode row flipped above it, its gate tracks facing the unit row's
@@ -350,7 +350,7 @@ proc mirror {cell parameters} {
         set cascode_origin [expr {$origin + $gate_track + $pitch + $lowest}]
         set tracks [mirror::track_plan [concat [mirror::inner $nets] $nets]]
         set top [expr {$cascode_origin - [lindex $tracks end] + $margin}]
-        set edge [expr {$cascode_origin - $top - $ring_w / 2.0}]
+        set edge [prims::snap [expr {$cascode_origin - $top - $ring_w / 2.0}]]
         lassign [mirror::draw_islands $cascode_info $cascode_w $cascode_l $cascode_islands \
             $cascode_origin -1 $tracks $gate_tracks $dummies $edge $cascode_start] right cascode_taps
         dict for {net list} $cascode_taps {

@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 # The layout build in Magic, on copies of prims/: it must stop on a DRC error
-# and on an illegal variant, and draw nothing for the illegal one.
+# and on an illegal variant, and leave no GDS of the failing cell.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [makeDirectory layout_build]
@@ -39,6 +39,29 @@ test build-drc "narrowed source and drain regions stop the build" -body {
     list $status [regexp {diffpair_n_w3_l1_nf4: \d+ Magic DRC errors} $output]
 } -result {1 1}
 
+test build-drc-no-gds "a cell that fails DRC leaves no GDS, not even an earlier one" -body {
+    set dir [copy_prims narrow_stale]
+    set gds [file join $dir gds diffpair_n_w3_l1_nf4.gds]
+    file mkdir [file dirname $gds]
+    close [open $gds w]
+    exec patch -d $dir -p1 -i [file join $::root tests faults narrow_source_drain.patch]
+    lassign [build $dir diffpair_n_w3_l1_nf4] status output
+    list $status [regexp {diffpair_n_w3_l1_nf4: \d+ Magic DRC errors} $output] [file exists $gds]
+} -result {1 1 0}
+
+# The Makefile's layout target on a copy that holds only it and prims/
+test make-layout-no-gds "make layout fails on the narrowed rows and leaves no GDS of the pair" -body {
+    set dir [copy_prims make_narrow]
+    file copy [file join $::root Makefile] $dir
+    set gds [file join $dir build gds diffpair_n_w3_l1_nf4.gds]
+    file mkdir [file dirname $gds]
+    close [open $gds w]
+    exec patch -d $dir -p1 -i [file join $::root tests faults narrow_source_drain.patch]
+    set status [catch {exec make -C $dir layout 2>@1} output]
+    list $status [regexp {diffpair_n_w3_l1_nf4: \d+ Magic DRC errors} $output] [file exists $gds] \
+        [file exists [file join $dir build gds .done]]
+} -result {1 1 0 0}
+
 test build-illegal "an illegal variant stops the build and is not drawn" -body {
     set dir [copy_prims illegal]
     file copy -force [file join $::root tests cases variants_illegal.tcl] \
@@ -58,6 +81,15 @@ test build-odd-length "odd-length dummies and minimum devices build clean" -body
         [regexp -all {Magic DRC errors} $output]
 } -result {0 5 0}
 
+test build-ring-width "rings of odd width build clean alone, around a pair and around a mirror" -body {
+    set dir [copy_prims ring_width]
+    file copy -force [file join $::root tests cases variants_ring_width.tcl] \
+        [file join $dir prims variants.tcl]
+    lassign [build $dir ""] status output
+    list $status [llength [glob -nocomplain -directory [file join $dir gds] *.gds]] \
+        [regexp -all {Magic DRC errors} $output]
+} -result {0 15 0}
+
 test build-cascode "cascode rows in the forms no shipped variant takes build clean" -body {
     set dir [copy_prims cascode]
     file copy -force [file join $::root tests cases variants_cascode.tcl] \
@@ -66,6 +98,18 @@ test build-cascode "cascode rows in the forms no shipped variant takes build cle
     list $status [llength [glob -nocomplain -directory [file join $dir gds] *.gds]] \
         [regexp -all {Magic DRC errors} $output]
 } -result {0 5 0}
+
+# A cell name with a folder in it points Magic at a folder that does not exist
+test build-unwritten "a GDS that Magic cannot write stops the build" -body {
+    set dir [copy_prims unwritten]
+    set table [open [file join $dir prims variants.tcl] w]
+    puts $table "variant missing_folder/ring guard_ring {type p inner_w 2 inner_h 2 ring_w 0.34}"
+    puts $table "variant ring_written guard_ring {type p inner_w 2 inner_h 2 ring_w 0.34}"
+    close $table
+    lassign [build $dir ""] status output
+    list $status [regexp {missing_folder/ring: \S+ was not written} $output] \
+        [file exists [file join $dir gds ring_written.gds]]
+} -result {1 1 1}
 
 test build-unknown-cell "a requested cell that is not in the table stops the build" -body {
     set dir [copy_prims unknown]
