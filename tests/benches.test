@@ -176,6 +176,22 @@ test copy-ratio-false-root "cascoded load mirror started on its false root" -bod
         [dict exists $figures ratio_p_w6p4_l1p5]
 } -result {1 0 1 1}
 
+# Copy error in percent. Each bench ratio divides by the drawn reference, so
+# a reference 1 % high must read +1 % and one 1 % low -1 %, on both forms.
+
+test copy-error-sense "copy errors of the OTA mirrors with their references moved by 1 %" -body {
+    set figures [run_bench mirror {
+        "Iref_p_w6p4_l1p5 in_p_w6p4_l1p5 0 2u" "Iref_p_w6p4_l1p5 in_p_w6p4_l1p5 0 2.02u"
+        "Iref_n_w18_l3 vdd in_n_w18_l3 8u" "Iref_n_w18_l3 vdd in_n_w18_l3 7.92u"
+        "Iref_p_w6p4_l1p5_cas in_p_w6p4_l1p5_cas 0 2u" "Iref_p_w6p4_l1p5_cas in_p_w6p4_l1p5_cas 0 1.98u"
+        "Iref_n_w18_l3_cas vdd in_n_w18_l3_cas 8u" "Iref_n_w18_l3_cas vdd in_n_w18_l3_cas 8.08u"
+    } ""]
+    puts "copy-error-sense: [dict filter $figures key copy_error_*]"
+    lmap {name expected} {p_w6p4_l1p5 1 n_w18_l3 -1 p_w6p4_l1p5_cas -1 n_w18_l3_cas 1} {
+        near [dict get $figures copy_error_${name}_pct] $expected 0.02
+    }
+} -result {1 1 1 1}
+
 # Output resistance of the cascoded copy
 
 # A printed figure as a finite number, or an error that names it

@@ -207,6 +207,8 @@ C {code_shown.sym} -420 320 0 0 {name=control only_toplevel=true value="
 op
 let ratio_p_w6p4_l1p5 = i(Vout1_p_w6p4_l1p5) / 2e-6
 print ratio_p_w6p4_l1p5
+let copy_error_p_w6p4_l1p5_pct = (ratio_p_w6p4_l1p5 / 4 - 1) * 100
+print copy_error_p_w6p4_l1p5_pct
 let vgs_p_w6p4_l1p5_mv = (v(vdd) - v(in_p_w6p4_l1p5)) * 1000
 print vgs_p_w6p4_l1p5_mv
 let ratio_p_w2_l0p5 = i(Vout1_p_w2_l0p5) / 1e-6
@@ -215,6 +217,8 @@ let vgs_p_w2_l0p5_mv = (v(vdd) - v(in_p_w2_l0p5)) * 1000
 print vgs_p_w2_l0p5_mv
 let ratio_n_w18_l3 = i(Vout1_n_w18_l3) / 8e-6
 print ratio_n_w18_l3
+let copy_error_n_w18_l3_pct = (ratio_n_w18_l3 - 1) * 100
+print copy_error_n_w18_l3_pct
 let vgs_n_w18_l3_mv = v(in_n_w18_l3) * 1000
 print vgs_n_w18_l3_mv
 let ratio_n_w2_l2 = i(Vout1_n_w2_l2) / 1e-6
@@ -234,6 +238,8 @@ print vgs_p_w6p4_l1p5_cas_mv
 if vgs_p_w6p4_l1p5_cas_mv > 0 & vgs_p_w6p4_l1p5_cas_mv < v(vdd) * 1000
   let ratio_p_w6p4_l1p5_cas = i(Vout1_p_w6p4_l1p5_cas) / 2e-6
   print ratio_p_w6p4_l1p5_cas
+  let copy_error_p_w6p4_l1p5_cas_pct = (ratio_p_w6p4_l1p5_cas / 4 - 1) * 100
+  print copy_error_p_w6p4_l1p5_cas_pct
 end
 let vgs_casc_p_w6p4_l1p5_cas_mv = (v(in_mid_p_w6p4_l1p5_cas) - v(casc_p_w6p4_l1p5_cas)) * 1000
 print vgs_casc_p_w6p4_l1p5_cas_mv
@@ -242,6 +248,8 @@ print vgs_n_w18_l3_cas_mv
 if vgs_n_w18_l3_cas_mv > 0 & vgs_n_w18_l3_cas_mv < v(vdd) * 1000
   let ratio_n_w18_l3_cas = i(Vout1_n_w18_l3_cas) / 8e-6
   print ratio_n_w18_l3_cas
+  let copy_error_n_w18_l3_cas_pct = (ratio_n_w18_l3_cas - 1) * 100
+  print copy_error_n_w18_l3_cas_pct
 end
 let vgs_casc_n_w18_l3_cas_mv = (v(casc_n_w18_l3_cas) - v(in_mid_n_w18_l3_cas)) * 1000
 print vgs_casc_n_w18_l3_cas_mv
