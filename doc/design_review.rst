@@ -19,10 +19,11 @@ pair, which a schematic study of both forms then replaced with the NMOS form
 At present the ``guard_ring``, ``diffpair``, ``mirror`` and ``mim_array``
 primitives are drawn (the mirror with its cascode row and gate input), and
 ``signoff`` runs DRC, LVS and extraction on them. Its benches measure the
-offset and gm of every pair variant, the copy ratio of every mirror, the
-output resistance of the OTA's cascoded copies and the capacitance of every
-MIM group (``doc/prims.md``). The guard-ring rule check runs on every built
-cell. The OTA, its benches and the planted
+offset and gm of every pair variant, the copy ratio of every mirror with the
+copy mismatch of the OTA's mirrors, the output resistance of the OTA's
+cascoded copies and the capacitance of every MIM group (``doc/prims.md``).
+The guard-ring rule check runs on every built cell, and measures the rings
+of a cell with no transistor on their own. The OTA, its benches and the planted
 faults of the specification do not exist yet. A test that is not built is
 named below together with its row in ``signoff/pending``, and it covers
 nothing until it runs.
@@ -165,7 +166,9 @@ or kept with a written reason, and no requirement was eased.
        ``unbuilt:chopper_ota``. The input pair's own share is measured by the
        primitives' ``offset_p_w6_l1p5`` row (3 sigma about the mean is
        4.97 mV from 30 samples and 5.13 mV from 300, against 5.45 mV by
-       Pelgrom, in ``doc/prims.md``).
+       Pelgrom, in ``doc/prims.md``). The loads' and the mirror's shares
+       are held by the ``copy_mismatch_*`` rows of the same file (LP4
+       below).
    * - DR8
      - The noise stretch target is below the thermal floor at the budgeted
        current. With a 2 uA tail gm1 is 16.2 uS at tt, which gives about
@@ -502,3 +505,69 @@ Summary of the second review
      - ``vref`` is an output made by a replica of the output mirror's diode
        side and is used by every chopping bench.
      - ``chopper_ota:vref_replica``
+
+Review of the landed primitives
+-------------------------------
+
+A review of what had landed found four defects. None of them needed a
+change of the plan, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - LP1
+     - The offset row of the chopped OTA had ``max`` alone, so signoff judged
+       only the mean plus 3 sigma, and a die population with a negative mean
+       could pass at -15 mV.
+     - serious
+     - The locked limits now bound the row on both sides (``min = -12``),
+       and ``signoff/chopper_ota.limits.toml`` is copied from the lock by
+       ``rsync``. Every sampled row of our own configuration has both
+       ``min`` and ``max``.
+     - ``signoff lock``. The OTA's offset bench is not built yet, listed as
+       ``unbuilt:chopper_ota``.
+   * - LP2
+     - No check of ours saw a gap in a lone guard ring. The rule check passed
+       a cell with no transistor whatever its rings looked like, and
+       ``make rings`` sees one net with or without a gap.
+     - moderate
+     - In a cell with no transistor the rule check measures every ring on
+       its own, and a cell with neither transistor nor ring (a MIM array)
+       says so in its line.
+     - ``tests/guard_ring_rule.test`` (a 5 nm gap of each type, closed rings,
+       two unequal gaps in both orders, a tap strip and more), and the
+       faults ``ring_gap_lone_p`` and ``ring_gap_lone_n`` in
+       ``signoff/prims.toml``, which require the 1 um gap of
+       ``ring_gap.patch`` on each lone ring.
+   * - LP3
+     - A ``ring_w`` of an odd number of 5 nm steps put the ring's contact
+       strip off the grid. Magic's DRC stopped ``make layout`` on licon.1
+       and mcon.1, and the GDS left behind had one side of the ring with no
+       cuts, which still passed signoff's DRC, LVS and the rule check.
+     - serious
+     - The strip, and the tie of the dummy straps to the ring in the pair
+       and the mirror, are snapped to the grid. A cell that fails Magic's
+       DRC is not written, and its GDS from an earlier build is deleted.
+     - ``tests/layout_build.test``: 0.485, 0.505, 0.525, 0.845 and 1.005 um
+       on a lone ring, a pair and a mirror build with no DRC error, and a
+       failing build, also through ``make layout``, leaves no GDS of the
+       cell. Every shipped GDS is unchanged (KLayout XOR of every layer
+       and label, before and after).
+   * - LP4
+     - The copy-ratio rows read exactly 4 and 1 at every crossing, because
+       the bench samples no mismatch. The 3 sigma copy error of the OTA's
+       PMOS load, 12 to 13 %, was bound by no row.
+     - serious
+     - Copy-mismatch rows for the OTA's PMOS 1:4 load and its NMOS 1:1
+       mirror, plain and cascoded, 30 fixed-seed samples at tt, each limit
+       the Pelgrom 3 sigma plus 30 % (``doc/prims.md``, Mismatch of the
+       copy).
+     - The rows ``copy_mismatch_*`` in ``signoff/prims.toml``, the sampled
+       sigma of the load against Pelgrom in ``tests/copy_mismatch.test``,
+       and the sense of the percent figure in ``tests/benches.test``.

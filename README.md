@@ -56,7 +56,7 @@ Nothing under `build/` is committed.
 |---|---|
 | `prims/` | generators, drawing helpers, the variant table and the schematic writer |
 | `xschem/` | symbols, testbench schematics and the xschemrc that loads the kit's |
-| `checks/` | our own checks (`ring_net.tcl` checks a lone guard ring's net, `guard_ring_rule.py` requires every transistor to sit in a closed tap ring of its own type) |
+| `checks/` | our own checks (`ring_net.tcl` checks a lone guard ring's net, `guard_ring_rule.py` requires every transistor to sit in a closed tap ring of its own type, and every ring of a cell without transistors to be closed) |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | tcltest files, `cases/` for inputs we write, `fixtures/` for files from elsewhere |
 | `doc/` | the design review table and short reports |

@@ -16,6 +16,19 @@ around its devices, and that ring is the cell's only well or substrate tie.
 
 The ring's single port `b` is labelled on its metal1.
 
+The contact strip runs along the middle of each side. A `ring_w` that is an
+odd number of 5 nm grid steps puts that middle between two grid points, so
+the strip is centred on the nearest grid point instead, and the pair and the
+mirror snap the tie of their dummy straps to the ring in the same way. Before
+this, such a width (0.485, 0.505, 0.525, 0.845 or 1.005 um) drew cuts that
+Magic's DRC refused (licon.1 and mcon.1), and the kit's deck, LVS and the
+guard-ring rule check all passed that GDS. `tests/layout_build.test` builds
+each of these widths on a lone ring, a pair and a mirror
+(`tests/cases/variants_ring_width.tcl`), and all 15 cells must build with no
+Magic DRC error. A cell that fails Magic's DRC in the layout build is not
+written, and any GDS of it from an earlier build is deleted first, so a
+failed build never leaves a GDS for signoff to judge.
+
 ## Common-centroid pair
 
 The pair is drawn as rows of units. A unit is an even number of fingers with
@@ -195,7 +208,8 @@ The two lone rings have no device, so signoff's LVS cannot compare them. They
 are listed as open `tool:` items in `signoff/pending`, and `make rings`
 extracts each with Magic and requires a single net on port `b` and no
 device. That check does not see a gap in a ring, because a ring with a gap is
-still one net.
+still one net, so the guard-ring rule check below measures the gap of every
+ring in a cell without transistors.
 
 ## Guard-ring rule check
 
@@ -220,25 +234,53 @@ failing device with its type and gate location, then a PASS or FAIL line
 with the device count and the widest gap. It also counts the transistors in
 the cell's schematic and fails when the layout has another number of gates.
 
-| Cell | Devices | Widest gap |
-|---|---|---|
-| `guard_ring_p_6x4`, `guard_ring_n_6x4` | 0 | 0 |
-| `diffpair_p_w6_l1p5_nf8` | 20 | 0 |
-| `diffpair_p_w2_l0p5_nf4` | 10 | 0 |
-| `diffpair_n_w3_l1_nf4` | 12 | 0 |
-| `mirror_p_1to4_w6p4_l1p5` | 14 | 0 |
-| `mirror_p_1to4_w2_l0p5` | 12 | 0 |
-| `mirror_n_1to1_w18_l3` | 12 | 0 |
-| `mirror_n_1to4_w2_l2` | 12 | 0 |
-| `mirror_n_1to1to4_w2_l1` | 26 | 0 |
+A cell with no transistor, such as a lone guard ring, has no diffusion to
+cut off, so there every merged piece of tap is taken as a ring and measured
+on its own. A piece with a hole is a closed ring. Otherwise we close it
+until its outline takes in the middle of its bounding box, and that closing
+must still leave the middle open, because a tap strip fills solid. The gap
+reads with the same precision as above, and a piece that never closes
+within 5 um is reported as no ring. Tap that is neither p+ in the substrate
+nor n+ in the n-well fails as unclassified. A cell with neither transistor
+nor tap, such as a MIM array, passes and says so.
 
-These are from `make test` at commit 7ab0c07. The planted fault
+| Cell | Check line |
+|---|---|
+| `guard_ring_p_6x4` | 0 devices, 1 p+ ring, widest gap 0 um |
+| `guard_ring_n_6x4` | 0 devices, 1 n+ ring, widest gap 0 um |
+| `diffpair_p_w6_l1p5_nf8` | 20 devices, widest gap 0 um |
+| `diffpair_p_w2_l0p5_nf4` | 10 devices, widest gap 0 um |
+| `diffpair_n_w3_l1_nf4` | 12 devices, widest gap 0 um |
+| `mirror_p_1to4_w6p4_l1p5` | 14 devices, widest gap 0 um |
+| `mirror_p_1to4_w6p4_l1p5_cas` | 28 devices, widest gap 0 um |
+| `mirror_p_1to4_w2_l0p5` | 12 devices, widest gap 0 um |
+| `mirror_n_1to1_w18_l3` | 12 devices, widest gap 0 um |
+| `mirror_n_1to1_w18_l3_cas` | 24 devices, widest gap 0 um |
+| `mirror_n_gate_4_w0p42_l0p35` | 6 devices, widest gap 0 um |
+| `mirror_n_1to4_w2_l2` | 12 devices, widest gap 0 um |
+| `mirror_n_1to1to4_w2_l1` | 26 devices, widest gap 0 um |
+| the four MIM arrays | no transistor and no guard ring |
+
+Every cell passes. These lines are from `make ring-rule` in the `make test`
+of `.ci/run` at commit 87efc94. The planted fault
 `tests/faults/ring_gap.patch` draws the top side of every ring in two pieces
 with a 1 um gap. On a copy with that patch at commit f437301, `signoff run
 signoff/prims.toml --only drc,lvs` still passed every cell with devices,
-and the check read a widest gap of 1 um on each of them. The lone rings enclose
-nothing, so the check passes them with a gap, and no check of ours sees a
-gap in a lone ring.
+and the check read a widest gap of 1 um on each of them. It now reads 1 um
+on both lone rings too, and three `[[fault]]` entries in
+`signoff/prims.toml` require that: `ring_gap` for any cell, and
+`ring_gap_lone_p` and `ring_gap_lone_n` for the FAIL line of each lone
+ring.
+
+The cases in `tests/guard_ring_rule.test` for cells without transistors are
+a closed ring and a ring with a 5 nm gap of each type, gaps of 4.995 and
+5.005 um, two rings with gaps of 0.3 and 0.8 um in both orders, a closed p+
+ring beside an n+ ring with a gap, a tap strip, an n+ ring without its
+n-well and a MIM plate, alone and against a schematic with one transistor.
+Note that a lone ring cut in two places fails, but each of its two pieces
+reads as no ring rather than as its gap, because each piece is closed on
+its own. A ring whose inside is narrower than its gap, or whose middle lies
+outside its outline (an L-shaped ring with a gap), also reads as no ring.
 
 The check does not see whether a ring is contacted or on the right net, or
 whether an n+ ring shares the n-well of the PMOS it encloses, which are left
@@ -416,8 +458,63 @@ ratio that signoff prints. The NMOS mirrors lie within 6 % of their
 hand values at 300 samples. Both PMOS mirrors read 10 to 12 % low, about
 2.5 standard errors, as the PMOS pairs also read 4 to 6 % low. A 3 sigma
 copy error of the OTA load is 12 to 13 %, which the OTA's offset budget
-must carry (DR7 in `doc/design_review.rst`). The rows above do not bound
-it.
+must carry (DR7 in `doc/design_review.rst`).
+
+The PMOS shortfall comes from the model, not from the sampling. In
+`benches/studies/copy_vt_response.sp` we shift the threshold of one output
+finger by 1 mV with the model's own `delvto`, which carries its mismatch,
+and compare the change of the copy's current with that finger's gm. The
+copy of the plain PMOS load moves by only 0.865 gm, against 0.994 gm for
+the NMOS output mirror (run at tt, 27 C, 1.2 V with `ngspice -b
+benches/studies/copy_vt_response.sp` at commit 87efc94, after `make
+views`). The PMOS copy's true sigma is therefore about 13 % below
+Pelgrom's value with gm/Id.
+
+### Copy-mismatch rows
+
+Four rows hold the copy error of the OTA's load and output mirror, plain
+and cascoded. The bench prints each as a percent of the drawn ratio
+(`copy_error_*_pct`, the ratio over 4 or 1, less one). A row runs 30
+fixed-seed mismatch samples at tt, 27 C, 1.2 V on the extracted netlist, and
+signoff judges the mean minus and the mean plus 3 sigma against both
+limits. Each limit is the Pelgrom 3 sigma plus 30 %, about two standard
+errors of a 3 sigma read from 30 samples, with the model's gm/Id of an input
+finger in the bench's bias.
+
+| Row | Cell | gm/Id | Pelgrom 3 sigma | Limit | 30 samples, tails | 30 samples, 3 sigma | 300 samples, 3 sigma |
+|---|---|---|---|---|---|---|---|
+| `copy_mismatch_p_w6p4_l1p5` | `mirror_p_1to4_w6p4_l1p5` | 11.13 /V | 13.12 % | within 17.1 % | -14.09 to 13.63 % | 13.86 % | 11.85 % |
+| `copy_mismatch_p_w6p4_l1p5_cas` | `mirror_p_1to4_w6p4_l1p5_cas` | 10.07 /V | 11.87 % | within 15.4 % | -7.93 to 9.04 % | 8.48 % | 9.24 % |
+| `copy_mismatch_n_w18_l3` | `mirror_n_1to1_w18_l3` | 15.65 /V | 4.93 % | within 6.4 % | -4.82 to 4.35 % | 4.59 % | 4.77 % |
+| `copy_mismatch_n_w18_l3_cas` | `mirror_n_1to1_w18_l3_cas` | 15.19 /V | 4.78 % | within 6.2 % | -5.67 to 5.36 % | 5.51 % | 4.32 % |
+
+The tails are from the `signoff run signoff/prims.toml` of `.ci/run` at
+commit 87efc94, and 3 sigma about the mean is half the distance between
+them. The 300-sample column is three times the sigma that `signoff sim
+signoff/prims.toml mirror --corner tt --samples 300` printed at the same
+commit. The gm/Id values come from the model's operating point of the
+bench at tt, 27 C, 1.2 V.
+
+In the cascoded copies the units sit at 0.17 V (PMOS) and 0.14 V (NMOS),
+near the edge of saturation, so a unit's change of current moves its own
+drain through the cascode and is partly taken back. The study above reads
+0.780 gm for the cascoded PMOS copy and 0.962 gm for the cascoded NMOS
+copy. With these responses in place of gm the hand values become 3.78,
+3.09, 1.63 and 1.53 % (one sigma), against 3.95, 3.08, 1.59 and 1.44 % from
+300 samples. The limits keep the plain Pelgrom value with gm/Id, which is
+the larger.
+
+`tests/copy_mismatch.test` compares the sampled sigma once with Pelgrom. It
+puts 30 instances of the OTA load's schematic in one `tt_mm` deck (each
+transistor instance draws its own threshold shift), reads A_VT from the
+kit's `models_global.spice` and the gate areas from the variant table, and
+requires the sigma of the ratio within 35 % of the hand value, which a
+factor of 2 cannot meet. With seed 1 it reads 0.1569 against 0.1747. Its
+other cases put the comparison just past 35 % on either side, at twice the
+hand value, and give it a missing or garbled sample. The `copy-error-sense`
+test of `tests/benches.test` moves each reference by 1 % and requires
++1 % or -1 % from each copy-error figure, so the figure's sign and scale
+are fixed.
 
 ### Diode voltage and conductance
 
