@@ -167,6 +167,21 @@ def unclassified_reason(gate, nwell, nsdm, psdm):
     return f"{where} under both implants"
 
 
+def tally(results, lines, dbu):
+    """Failing count and widest gap of (label, region, gap, text when no ring) results, with a line for each failing one in order of place"""
+    failing = 0
+    widest = 0.0
+    for label, region, gap, missing in sorted(results, key=lambda item: (item[1].bbox().left, item[1].bbox().bottom)):
+        if gap is None:
+            lines.append(f"{label} at {location(region, dbu)}: {missing}")
+            widest = math.inf
+        elif gap > 0:
+            lines.append(f"{label} at {location(region, dbu)}: ring gap {number(gap)} um")
+            widest = max(widest, gap)
+        failing += gap != 0
+    return failing, widest
+
+
 def stray_tap_reason(tap, nwell):
     if tap.outside(nwell).is_empty() and tap.inside(nwell).is_empty():
         return "partly in n-well"
@@ -194,19 +209,8 @@ def lone_rings(rings, tap, nwell, dbu):
         counts[RING_NAMES[kind]] = len(pieces)
         for polygon in pieces:
             region = db.Region(polygon)
-            results.append((RING_NAMES[kind], region, Ring(region, dbu).own_gap()))
-    results.sort(key=lambda item: (item[1].bbox().left, item[1].bbox().bottom))
-
-    failing = 0
-    widest = 0.0
-    for name, region, gap in results:
-        if gap is None:
-            lines.append(f"{name} tap at {location(region, dbu)}: no ring")
-            widest = math.inf
-        elif gap > 0:
-            lines.append(f"{name} tap at {location(region, dbu)}: ring gap {number(gap)} um")
-            widest = max(widest, gap)
-        failing += gap != 0
+            results.append((f"{RING_NAMES[kind]} tap", region, Ring(region, dbu).own_gap(), "no ring"))
+    failing, widest = tally(results, lines, dbu)
     return lines, problems, counts, failing, widest
 
 
@@ -237,19 +241,8 @@ def ringed_devices(gates, layers, rings, dbu):
                 continue
             gap = rings[kind].gap(diffusion)
             for gate in held.each():
-                results.append((kind, db.Region(gate), gap))
-    results.sort(key=lambda item: (item[1].bbox().left, item[1].bbox().bottom))
-
-    failing = 0
-    widest = 0.0
-    for kind, gate, gap in results:
-        if gap is None:
-            lines.append(f"{kind} at {location(gate, dbu)}: no {RING_NAMES[kind]} ring")
-            widest = math.inf
-        elif gap > 0:
-            lines.append(f"{kind} at {location(gate, dbu)}: ring gap {number(gap)} um")
-            widest = max(widest, gap)
-        failing += gap != 0
+                results.append((kind, db.Region(gate), gap, f"no {RING_NAMES[kind]} ring"))
+    failing, widest = tally(results, lines, dbu)
     return lines, problems, failing, widest
 
 
