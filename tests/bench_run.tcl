@@ -28,8 +28,13 @@ proc run_deck {root work bench cells deck_map extra {schematic_map {}}} {
         lappend header ".include [file join $dir $cell.spice]"
     }
     lappend header ".param vdd=1.2" ".temp 27" ".option seed=1"
+    return [run_ngspice $dir "[join $header \n]\n[regsub {^[^\n]*\n} $deck {}]"]
+}
+
+# Run a deck's text with one thread in its folder; returns the printed figures
+proc run_ngspice {dir text} {
     set file [open [file join $dir run.sp] w]
-    puts $file "[join $header \n]\n[regsub {^[^\n]*\n} $deck {}]"
+    puts $file $text
     close $file
     set file [open [file join $dir .spiceinit] w]
     puts $file "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"

@@ -109,21 +109,7 @@ proc run_samples {cell model reference count seed} {
     }
     set dir [file join $::work $cell-$seed]
     file mkdir $dir
-    set file [open [file join $dir run.sp] w]
-    puts $file [deck $cell $model $reference $count $seed]
-    close $file
-    set file [open [file join $dir .spiceinit] w]
-    puts $file "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $file
-    set here [pwd]
-    cd $dir
-    catch {exec ngspice -b run.sp 2>@1} output
-    cd $here
-    set figures {}
-    foreach {-> name value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)$} $output] {
-        dict set figures $name $value
-    }
-    return $figures
+    return [run_ngspice $dir [deck $cell $model $reference $count $seed]]
 }
 
 # The comparison itself, on made-up samples: ratios 4 +- d alternating have
