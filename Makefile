@@ -11,12 +11,14 @@ JOBS ?= $(shell nproc)
 
 GENERATORS := $(wildcard prims/*.tcl)
 BENCHES := $(patsubst xschem/tb_%.sch,build/benches/%.spice,$(wildcard xschem/tb_*.sch))
+BLOCKS := chopper_ota
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all views layout schematics benches rings ring-rule signoff test unit clean
+.PHONY: all views layout schematics blocks benches rings ring-rule signoff test unit clean
 
 all: views rings signoff
 
-views: layout schematics benches
+views: layout schematics blocks benches
 
 # layouts
 layout: build/gds/.done
@@ -34,12 +36,20 @@ build/spice/.done: $(GENERATORS)
 	tclsh prims/write_spice.tcl build/spice
 	@touch $@
 
+# block schematics, drawn in xschem from kit symbols and written as subcircuits
+blocks: $(patsubst %,build/spice/%.spice,$(BLOCKS))
+build/spice/chopper_ota.spice: xschem/chopper_ota.sch xschem/chopper_ota.sym xschem/xschemrc
+	@mkdir -p build/spice build/xschem $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< >build/xschem/chopper_ota.log 2>&1 \
+	    || { cat build/xschem/chopper_ota.log; exit 1; }
+	@grep -q '^\.subckt chopper_ota ' build/xschem/chopper_ota.spice || { cat build/xschem/chopper_ota.log; exit 1; }
+	cp build/xschem/chopper_ota.spice $@
+
 # bench decks, written by xschem from the testbench schematics
 benches: $(BENCHES)
 build/benches/%.spice: xschem/tb_%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/benches build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
-	    -o build/xschem $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	$(XSCHEM) --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@test -s build/xschem/tb_$*.spice || { cat build/xschem/$*.log; exit 1; }
 	cp build/xschem/tb_$*.spice $@
 
@@ -53,7 +63,10 @@ ring-rule: layout schematics
 	tclsh checks/run_guard_ring_rule.tcl build
 
 signoff: views
-	signoff run signoff/prims.toml -j $(JOBS)
+	@status=0; \
+	signoff run signoff/prims.toml -j $(JOBS) || status=1; \
+	signoff run signoff/chopper_ota.toml -j $(JOBS) || status=1; \
+	exit $$status
 
 # The bench tests need the decks and schematics in build/, and the ring tests
 # judge the extractions that make rings writes. A failing ring check still

@@ -23,6 +23,12 @@ nominal, with every binding row held from 1.1 to 1.5 V and -40 to 125 C.
 | MIM capacitor array | `prims/mim_array.tcl` | cap_mim_m3_1 units in one or two common-centroid groups with a ring of shorted dummies (0.21 to 3.2 pF) |
 | shared helpers | `prims/draw.tcl` | finger rows, contacts, vias, tracks and pins |
 
+The chopped OTA (`chopper_ota`) is drawn at schematic level in
+`xschem/chopper_ota.sch` from the kit's device symbols, with every size
+entered there. Its benches are the `xschem/tb_*.sch` testbenches that
+`signoff/chopper_ota.toml` names, and `doc/design_review.rst` records its
+sizing. Its layout is not drawn yet.
+
 The variants are listed in `prims/variants.tcl`. An illegal parameter (an L
 below 0.35 um, a W below 0.42 um, a finger count that cannot form the
 pattern, a ratio entry below 1, a cascode of the other polarity, a bulk named as
@@ -46,7 +52,8 @@ not built yet.
 ## Use
 
     make         # build every layout, netlist and bench deck into build/, then run signoff
-    make test    # build, run the ring checks and our own tests, then signoff; fails when anything fails
+    make test    # build, run the ring checks and our own tests, then signoff on the
+                 # primitives and on the OTA; fails when anything fails
 
 Nothing under `build/` is committed.
 
@@ -55,7 +62,7 @@ Nothing under `build/` is committed.
 | Folder | Contents |
 |---|---|
 | `prims/` | generators, drawing helpers, the variant table and the schematic writer |
-| `xschem/` | symbols, testbench schematics and the xschemrc that loads the kit's |
+| `xschem/` | symbols, the OTA's schematic, testbench schematics and the xschemrc that loads the kit's |
 | `checks/` | our own checks (`ring_net.tcl` checks a lone guard ring's net, `guard_ring_rule.py` requires every transistor to sit in a closed tap ring of its own type, and every ring of a cell without transistors to be closed) |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | tcltest files, `cases/` for inputs we write, `fixtures/` for files from elsewhere |
