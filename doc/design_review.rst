@@ -23,10 +23,11 @@ offset and gm of every pair variant, the copy ratio of every mirror with the
 copy mismatch of the OTA's mirrors, the output resistance of the OTA's
 cascoded copies and the capacitance of every MIM group (``doc/prims.md``).
 The guard-ring rule check runs on every built cell, and measures the rings
-of a cell with no transistor on their own. The OTA, its benches and the planted
-faults of the specification do not exist yet. A test that is not built is
-named below together with its row in ``signoff/pending``, and it covers
-nothing until it runs.
+of a cell with no transistor on their own. The OTA exists as a schematic with
+its static benches (the last section). Its chopping matrix, its layout and
+the planted faults of the specification do not exist yet. A test that is not
+built is named below together with its row in ``signoff/pending``, and it
+covers nothing until it runs.
 
 First review
 ------------
@@ -55,13 +56,12 @@ or kept with a written reason, and no requirement was eased.
        the tail, at least 50 mV inside the window of every crossing. The
        pair's n-well stays on ``vdd``. If the PMOS pair cannot reach this, the
        paper's NMOS-DUT circuit is used instead.
-     - A ``vcm`` study bench at the four worst crossings at 1.1 V printing pair
-       and tail VDS minus VDSsat, and the gain and UGF rows at all 45
-       crossings. Not built yet, listed in ``signoff/pending`` as
-       ``unbuilt:chopper_ota``. The primitives' ``dp`` bench prints the
-       OTA pair's VSG at 1 uA over 30 crossings (0.228 V at fs, 125 C to
-       0.723 V at sf, -40 C, both at 1.1 V), which feeds the replica design
-       but does not test ``vcm``.
+     - The rows ``pair_margin`` and ``tail_margin`` (``op`` bench, the pair's
+       and the tail's VDS minus VDSsat with the inputs at the block's own
+       ``vcm``) and the gain and UGF rows, all at 45 crossings on the
+       schematic: 154 mV on the pair and 57.6 mV on the tail at worst
+       (Schematic of the NMOS form). The pair's n-well point no longer
+       applies, since the pair is NMOS.
    * - DR2
      - The output balances near VDD - VSG4, which moves a long way, and a
        PMOS-only output switch opens there. With M4 at W/L 20 the balance is
@@ -73,8 +73,9 @@ or kept with a written reason, and no requirement was eased.
        VSG4 is at least 0.27 V at fs, 125 C and the balance stays 50 mV above
        the NMOS stack at sf, -40 C. Case 2 of the second review gives the M4
        numbers.
-     - ``ac.vout_dc``, the gain and the switch margins at sf and fs, -40 and
-       125 C, 1.1 and 1.5 V. Not built yet, listed as ``unbuilt:chopper_ota``.
+     - ``ac.vout_dc`` (0.451 to 0.597 V), the gain and the balance margins at
+       all 45 crossings on the schematic. The switch margins come with the
+       chopping matrix, listed as ``unbuilt:chopper``.
    * - DR3
      - The pair drains float in phase 3. In a small tt deck with the pair off
        and its drain switches open, the 5 nA injection drove the M1a drain to
@@ -161,9 +162,9 @@ or kept with a written reason, and no requirement was eased.
      - The loads work in strong inversion (gm ratio about 0.5, about 4 um2 a
        unit), each pair device is at least 70 um2, and the sqrt(2) of a pair's
        difference is written into the budget.
-     - The offset row with a Pelgrom table of each device's share beside it,
-       and the phase margin printed at every corner. Not built yet, listed as
-       ``unbuilt:chopper_ota``. The input pair's own share is measured by the
+     - The offset row on the schematic (3 sigma within -8.21 and 7.56 mV),
+       the Pelgrom table of ``tests/ota_offset.test`` and the phase-margin row
+       at all 45 crossings (Schematic of the NMOS form). The PMOS input pair's own share is measured by the
        primitives' ``offset_p_w6_l1p5`` row (3 sigma about the mean is
        4.97 mV from 30 samples and 5.13 mV from 300, against 5.45 mV by
        Pelgrom, in ``doc/prims.md``). The loads' and the mirror's shares
@@ -176,8 +177,8 @@ or kept with a written reason, and no requirement was eased.
      - moderate
      - No fix. The target gates nothing, so it stays, and the plan states the
        expected figure and that reaching the target needs more tail current.
-     - ``.noise`` at every corner. Not built yet, listed as
-       ``unbuilt:chopper_ota``.
+     - ``noise.vn_1k_nv`` at the five corners on the schematic, 63.5 to
+       98.9 nV/rtHz, with each group's share (Schematic of the NMOS form).
    * - DR9
      - The rejection bench's window and expected amplitude. The mirror
        injection leaves about 6.6 mV at 750 Hz, so a window that is not a
@@ -301,7 +302,9 @@ project rejection row runs fixed-seed mismatch samples and fails when either
 output leaves the balance level plus or minus 50 mV. The long form keeps the
 paper's 1 MOhm and 2.2 nF ("An ASIC for the Measurement of Low Frequency Noise
 in MOS Transistors", section III), because it runs matched devices at the
-typical corner only. The pending row is ``chopper_ota:rejection_mismatch``.
+typical corner only. The NMOS form later raised the load current, and the
+plan now loads each output with 33 kOhm and 6.8 nF and injects 150 nA and
+600 nA. The pending row is ``chopper_ota:spec:rejection``.
 
 Case 2: no size of M4 meets both headroom conditions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -405,8 +408,8 @@ one size VSG4 spans 0.49 to 0.54 V over the crossings, so the plan's "0.2 to
 50 dB of gain at both crossings was not simulated, because the OTA is not
 designed. That check is the plan's existing rule for M4 and is carried by the
 DR2 benches (``ac.vout_dc`` and the gain at sf and fs, 1.1 V), not built yet.
-The pending row ``chopper_ota:output_headroom`` keeps it open until the output
-stack is simulated at that crossing. No loop on the M4 gates is added.
+The NMOS form replaced this question, and the schematic's balance and window
+rows now hold the output stack to 50 mV at every crossing. No loop on the M4 gates is added.
 
 Case 3: vref has no defined level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -475,8 +478,9 @@ Verdict: not built yet. The OTA must follow this rule. ``vref`` becomes an
 output of the block, made by a replica of the diode side of the output mirror,
 so that it follows the balance level over process, temperature and supply. The
 port table, the output range, the output switches and every chopping bench use
-that level, and no bench sets a ``vref`` of its own. The pending row is
-``chopper_ota:vref_replica``.
+that level, and no bench sets a ``vref`` of its own. The plan later kept
+``vref`` as an input at VDD/2, as in the paper, with an output window of
+VDD/2 plus or minus 100 mV (SR3), and every static bench ties it there.
 
 Summary of the second review
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -494,17 +498,17 @@ Summary of the second review
      - Rejection bench with 100 kOhm and 2.2 nF per output and injections of
        50 nA and 200 nA. Rejection row with fixed-seed mismatch samples that
        also checks each output stays within 50 mV of the balance level.
-     - ``chopper_ota:rejection_mismatch``
+     - ``chopper_ota:spec:rejection``
    * - 2
      - wrong
      - None added. The plan's M4 rule stands, with 0.29 to 0.34 V of balance
        at sf, -40 C, 1.1 V for an M4 at 0.27 V at fs, 125 C.
-     - ``chopper_ota:output_headroom`` and the DR2 benches
+     - the rows ``balance_margin`` and ``output_window``, met
    * - 3
      - not built yet
      - ``vref`` is an output made by a replica of the output mirror's diode
        side and is used by every chopping bench.
-     - ``chopper_ota:vref_replica``
+     - replaced by ``vref`` at VDD/2 and the ``output_window`` row
 
 Review of the landed primitives
 -------------------------------
@@ -571,3 +575,294 @@ change of the plan, and no limit was eased.
      - The rows ``copy_mismatch_*`` in ``signoff/prims.toml``, the sampled
        sigma of the load against Pelgrom in ``tests/copy_mismatch.test``,
        and the sense of the percent figure in ``tests/benches.test``.
+
+Schematic of the NMOS form
+--------------------------
+
+The OTA is drawn at schematic level in ``xschem/chopper_ota.sch`` from the
+kit's device symbols, and every size is entered there. The input pair works
+in weak inversion at about 2 uA a side. Each PMOS diode load drives a 1:4 copy
+in a wide-swing cascode, the inner copy M2c turns around in the NMOS 1:1
+mirror, and M2d sources into ``out``. The static-mode switches are in place:
+transmission gates S1a, S1b, S2a and S2b at the pair drains, the output steer
+to ``out1``, ``out2`` and ``vref``, and an inverter for each phase in each
+bank. The phase-3 pull-down, S3a and S3b, the ``cm`` and ``short`` switches
+and the ``vcg`` leg come with the chopping matrix and are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Device
+     - W/L (um)
+     - Note
+   * - M1a, M1b
+     - 80/1, 16 fingers
+     - ``inn`` drives M1a and is the inverting input
+   * - tail
+     - 4 units of 0.42/0.35
+     - gate on ``vcm``
+   * - M2a, M2b and the copies M2c, M2d
+     - 9.6/1.5 a unit, 4 units a copy
+     - 14.4 um2 a unit, for the output window at 125 C
+   * - cascodes of M2c, M2d
+     - 16/1 a unit
+     - gate ``vcp``
+   * - cascodes of M2a, M2b
+     - 64/1, 8 fingers
+     - gate ``vcpd``, the diode side's own bias
+   * - M4a, M4b
+     - 18/3
+     - native cascodes 20/0.9 on ``vcn``
+   * - ``vcm`` replica
+     - 40/1 over 0.42/0.35
+     - 1 uA, both gates on ``vcm``
+   * - reference
+     - 0.42/0.35 diode and three sinks, PMOS 2.1/4 diode and two copies
+     - the PMOS copies at L = 4 um keep the supply current within 21 to 32 uA
+   * - ``vcp`` stack
+     - 0.65/1.5 in triode under 8/1
+     - sets the copies' VSD, 0.17 to 0.26 V
+   * - ``vcpd`` stack
+     - 0.65/1.5 on ``vcp`` under 24/1
+     - the same triode node, a sparser cascode replica
+   * - ``vcn`` stack
+     - two natives 0.42/0.9 in series, gates joined
+     - 1 uA
+   * - compensation
+     - 44 units of cap_mim_m3_1, 6.5 by 6.5
+     - 3.89 pF from ``out`` to ``vss``
+   * - drain switches, output steer
+     - 4/0.35 and 20/0.35 gates, inverters 0.42/0.35 and 0.84/0.35
+     - the steer is resized with the chopping matrix
+
+Run: ``signoff run signoff/chopper_ota.toml -j 6`` at commit 6faed0c, all on
+the schematic, 45 crossings a row (five corners, -40, 27 and 125 C, 1.1, 1.2
+and 1.5 V), the offset with 30 samples at tt and six crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 20 40
+
+   * - Row
+     - Limit (budget)
+     - Range
+     - Worst crossing
+   * - ``ac.gain_db``
+     - 50 dB (55)
+     - 58.1 to 63.8 dB
+     - ff, 125 C, 1.1 V
+   * - ``ac.ugf_mhz``
+     - 2 MHz (3)
+     - 3.37 to 6.59 MHz
+     - ss, 125 C, 1.1 V
+   * - ``ac.pm_deg``
+     - own, 50 degrees
+     - 52.0 to 64.6 degrees
+     - fs, 125 C, 1.5 V
+   * - ``step.overshoot_pct``
+     - own, 20 %
+     - 2.8 to 14.3 %
+     - fs, 125 C, 1.5 V (2.8 % at ss, -40 C, 1.1 V)
+   * - ``op.idd_ua``
+     - 70 uA (35)
+     - 20.8 to 31.8 uA
+     - fs, 125 C, 1.5 V
+   * - ``offset.vos_mv``
+     - -12 to 12 mV (9)
+     - -8.21 to 7.56 mV
+     - tt, 125 C, 1.1 V (sigma 2.38 to 2.63 mV, mean -0.27 to -0.33 mV)
+   * - ``op.copy_ratio``
+     - own, 3.9 to 4.1
+     - 3.896 to 4.127
+     - missed at sf, -40 C, 1.1 and 1.2 V (low) and fs, 125 C (high)
+   * - ``op.pair_margin_mv``
+     - own, 50 mV
+     - 154 to 946 mV
+     - sf, -40 C, 1.1 V
+   * - ``op.margin_tail_mv``
+     - own, 50 mV
+     - 57.6 to 120 mV
+     - sf, 27 C, 1.1 V
+   * - ``ac.balance_margin_mv``
+     - own, 50 mV
+     - 69.6 to 117 mV
+     - ff, -40 C, 1.5 V, with ``ac.vout_dc`` from 0.451 to 0.597 V
+   * - ``window.window_margin_mv``
+     - own, 50 mV
+     - 52.3 to 91.6 mV
+     - ff, -40 C, 1.1 V (M4b sinking 3 uA at VDD/2 - 100 mV)
+   * - ``noise.vn_1k_nv``
+     - 50 nV/rtHz, stretch
+     - 63.5 to 98.9 nV/rtHz
+     - ss; 78.1 at tt, 27 C
+
+The phase margin is read on the loop through ``inn`` alone, because the offset
+buffer and the modulator close their loops there, and the two branches reach
+``out`` through one mirror and through two. The window bench forces ``out`` to
+VDD/2 - 100 mV and VDD/2 + 100 mV, and at each level sweeps the differential
+input until the block sources and then sinks 3 uA, so every level sees both
+senses of the current.
+
+Findings of the plan study and its review
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - PS1
+     - The PMOS-input form cannot hold its output stack in saturation at fast
+       PMOS and 125 C, where the output balances only VSG4 below VDD.
+     - serious
+     - The block takes the paper's NMOS-DUT form, whose output balances at
+       the NMOS mirror's gate voltage.
+     - The gain, UGF and supply rows and the balance and window margins at
+       all 45 crossings on the schematic (run above).
+   * - PS2
+     - The NMOS form needs compensation, and the diode-side PMOS cascode left
+       saturation at ff and fs, 125 C.
+     - serious
+     - 3.89 pF of MIM on ``out``, and ``vcpd``, a bias of the diode-side
+       cascodes' own. At fs, 125 C the diode has only 0.26 V of VSG, while
+       the copies need 0.20 V of VSD and the cascode 0.04 V of VDSsat and
+       more, so the cascode cannot saturate there by any bias. ``vcpd`` takes
+       the copies' triode node and a sparser cascode replica, which keeps
+       the diode's VSD within about 35 mV of its copies'.
+     - ``ac.pm_deg`` and ``step.overshoot_pct`` at all 45 crossings, and the
+       copy-ratio row, which this case leaves open (below).
+   * - RV1
+     - A transmission gate between the amplifier and its load put a pole
+       below the UGF.
+     - serious
+     - ``out`` is a port, and the static benches load it directly with 2 pF,
+       with all switches in the netlist.
+     - ``tests/ota_gain.test``: at tt, 27 C, 1.2 V the UGF is 4.67 MHz
+       against 5.44 MHz from B gm1 / (2 pi C) with C = 2 pF + 3.89 pF
+       (-14.2 %, tolerance 15 %), and the gain 61.0 dB against 61.5 dB from
+       B gm1 Rout (gm1 = 51.2 uS, B = 3.94, Rout = 5.92 MOhm).
+   * - RV2
+     - The injection nodes were not reachable under a layout fault.
+     - serious
+     - ``inj_pair``, ``inj_mirror`` and ``tail`` are ports of the schematic.
+     - The chopping bench, not built yet (``chopper_ota:spec:rejection``).
+   * - RV3
+     - The output window was checked with no output current.
+     - moderate
+     - The window bench carries 3 uA either way at both edges. The loads are
+       9.6/1.5 a unit (14.4 um2) so that M2d keeps its margin at 125 C,
+       and the natives are 20/0.9 for M4b at -40 C.
+     - ``window.window_margin_mv`` at all 45 crossings, 52.3 mV at worst.
+       A sizing deck outside the project, with 6.4/1.5 loads and 16/0.9
+       natives, read 35.9 mV on M2d at ff and fs, 125 C, 1.1 V.
+   * - RV4
+     - The balance level lies outside VDD/2 plus or minus 100 mV at 1.5 V.
+     - moderate
+     - The window applies to the chopping mode. At the balance level every
+       output device keeps its own 50 mV.
+     - ``ac.balance_margin_mv`` and ``ac.vout_dc`` at all 45 crossings.
+   * - RV5
+     - The noise note blamed the tail current.
+     - moderate
+     - The row stays a stretch row. Gate area in the loads and the mirror is
+       the lever.
+     - ``noise.vn_1k_nv`` at the five corners, with each group's share.
+
+With both margin rows met the second review's case 2 is closed: the output
+stack keeps 50 mV at the balance level and in the window at every crossing.
+
+Copy ratio
+~~~~~~~~~~
+
+The copy-ratio row (``op.copy_ratio``, M2d over M2b, 3.9 to 4.1) misses at
+both ends, 3.896 at sf, -40 C, 1.1 V and 4.127 at fs, 125 C, 1.5 V. At fast
+PMOS and 125 C the diode-side cascode runs in triode, needs more VSG, and
+lifts the diode's drain, so the diode sits at less VSD than its copies (0.23
+against 0.27 V in the deck of PS2). At -40 C the same cascode has 0.57 V
+across it, far more than its diode-connected replica, and the diode sits at
+0.20 V against 0.17 V on its copies. In the PMOS units about 10 mV of VSD
+moves the copy by 1 %. The attempts, each run on all 45 crossings of the op
+bench with ``signoff sim`` on a changed copy of the netlist:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Diode-side cascode and ``vcpd`` replica
+     - Copy ratio
+     - Side effect
+   * - 64/1 with 24/1 (the schematic)
+     - 3.896 to 4.127
+     -
+   * - 64/1 with 32/1 (equal density)
+     - 3.908 to 4.133
+     -
+   * - 128/1 with 48/1
+     - 3.878 to 4.111
+     -
+   * - 96/1.5 with 36/1.5
+     - 3.900 to 4.124
+     -
+   * - 64/2 with 24/2
+     - 3.936 to 4.145
+     - phase margin 45.5 degrees at fs, 125 C, 1.5 V
+   * - 96/2 with 36/2
+     - 3.922 to 4.131
+     - phase margin 42.5 degrees
+   * - 64/1 with 24/1, triode replicas 0.75/1.5
+     - 3.883 to 4.105
+     - window margin 44.7 mV
+
+A wider cascode helps the hot end and hurts the cold one, a longer one helps
+the cold end but lowers the pole at the diode's inner node, and a lower VSD
+for all loads costs the window. What is left is a bias that holds the diode's
+inner node on its copies' by feedback. The row stays open as
+``chopper_ota:spec:copy_ratio/schematic``. The copy error is the same in both
+load mirrors, so the balance level and the gain do not depend on it.
+
+Offset and noise against hand values
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/ota_offset.test`` builds a Pelgrom table at tt, 27 C, 1.2 V from the
+operating point, with each device's A_VT over the root of its gate area,
+referred to the input by its gm over the pair's (the copies and the mirror
+through B). Each pair device is its own entry, which gives the sqrt(2) of a
+pair. The pair gives 0.61 mV a device, the loads 1.34 mV, the copies
+0.65 mV and the mirror 0.44 mV, 2.36 mV in all. Thirty instances in one tt_mm
+deck (seed 1) give a sigma of 1.74 mV, 26 % below the table and inside its
+35 % tolerance. The table runs high, because a threshold shift of
+pfet_01v8_lvt moves its current as only 0.88 of a gate shift in these
+models. Signoff's own samples give 2.38 to 2.63 mV at the six crossings.
+
+``tests/ota_noise.test`` compares the white floor at 100 kHz, tt, 27 C, with
+the thermal noise of the pair, the loads, the copies and the mirror by hand.
+The bench gives 36.1 nV/rtHz against 28.0 by hand, 29 % high, and the test
+is a listed miss (``miss:ota-noise-hand``). The kit's nfet_01v8_lvt gives
+1.65 times 2qId on a single 80/1 device in weak inversion and 2.5 times
+4kT(2/3)gm on the 18/3 mirror device, which accounts for the gap. At 1 kHz,
+78.1 nV/rtHz at tt, 27 C is 38 % the loads, 27 % the mirror, 25 % the pair
+and 10 % the copies in power, and 80 % of it is 1/f noise. The bench feeds
+``inp`` from ``vcm`` through a 1 s RC, because ``vcm`` itself carries about
+860 nV/rtHz at 1 kHz from the reference devices. That matters wherever
+``vcm`` or ``vcg`` drives the gates.
+
+Variants the layout will need
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The library does not yet draw every device of the schematic. Missing are an
+NMOS pair of 80/1 (16 fingers of 5 um), the PMOS 1:4 load of 9.6/1.5 units
+with 16/1 cascodes on the copies and a 64/1 cascode on the diode (the mirror
+primitive draws one cascode width for every unit), the NMOS 1:1 mirror 18/3
+with 20/0.9 natives, a 1:1:1:1 NMOS mirror of 0.42/0.35 and a 1:1:1 PMOS
+mirror of 2.1/4, the stacks of the ``vcm`` replica, the native bias and the
+two PMOS cascode biases, a 44-unit MIM array without dummies, and the
+switch banks.
+
+The whole run took 124 s with six jobs on an eight-core machine (signoff run
+at commit 6faed0c). Its time on two cores is in the CI record of the commit
+that carries this section.
