@@ -38,7 +38,7 @@ C {lab_pin.sym} 380 0 0 0 {name=p26 lab=ibias}
 C {lab_pin.sym} 420 30 0 1 {name=p27 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=p28 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MR3 W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=p29 lab=vcpd}
+C {lab_pin.sym} 620 -30 0 1 {name=p29 lab=rep_a}
 C {lab_pin.sym} 580 0 0 0 {name=p30 lab=ibias}
 C {lab_pin.sym} 620 30 0 1 {name=p31 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=p32 lab=vss}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 1220 70 0 1 {name=p57 lab=vcn_mid}
 C {lab_pin.sym} 1180 100 0 0 {name=p58 lab=vcn}
 C {lab_pin.sym} 1220 130 0 1 {name=p59 lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=p60 lab=vss}
-T {PMOS cascode bias, copies and diodes} 1500 -460 0 0 0.4 0.4 {}
+T {PMOS cascode bias of the copies} 1500 -460 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=MTP W=0.65 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 1 {name=p61 lab=vdd}
 C {lab_pin.sym} 1480 -400 0 0 {name=p62 lab=vcp}
@@ -90,16 +90,42 @@ C {lab_pin.sym} 1520 -230 0 1 {name=p65 lab=vcp_top}
 C {lab_pin.sym} 1480 -200 0 0 {name=p66 lab=vcp}
 C {lab_pin.sym} 1520 -170 0 1 {name=p67 lab=vcp}
 C {lab_pin.sym} 1520 -200 0 1 {name=p68 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=MTPD W=0.65 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 -430 0 1 {name=p69 lab=vdd}
-C {lab_pin.sym} 1780 -400 0 0 {name=p70 lab=vcp}
-C {lab_pin.sym} 1820 -370 0 1 {name=p71 lab=vcpd_top}
-C {lab_pin.sym} 1820 -400 0 1 {name=p72 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -200 0 0 {name=MCPD W=24 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 -230 0 1 {name=p73 lab=vcpd_top}
-C {lab_pin.sym} 1780 -200 0 0 {name=p74 lab=vcpd}
-C {lab_pin.sym} 1820 -170 0 1 {name=p75 lab=vcpd}
-C {lab_pin.sym} 1820 -200 0 1 {name=p76 lab=vdd}
+T {Diode-side cascode bias: a replica of the diode branch, servoed onto the copies' triode node} 1800 -660 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=MRL W=4.8 L=1.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 -430 0 1 {name=p235 lab=vdd}
+C {lab_pin.sym} 1780 -400 0 0 {name=p236 lab=rep_a}
+C {lab_pin.sym} 1820 -370 0 1 {name=p237 lab=rep_mid}
+C {lab_pin.sym} 1820 -400 0 1 {name=p238 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -200 0 0 {name=MRC W=16 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 -230 0 1 {name=p239 lab=rep_mid}
+C {lab_pin.sym} 1780 -200 0 0 {name=p240 lab=vcpd}
+C {lab_pin.sym} 1820 -170 0 1 {name=p241 lab=rep_a}
+C {lab_pin.sym} 1820 -200 0 1 {name=p242 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -560 0 0 {name=MSLA W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 -590 0 1 {name=p243 lab=vdd}
+C {lab_pin.sym} 2080 -560 0 0 {name=p244 lab=servo_load}
+C {lab_pin.sym} 2120 -530 0 1 {name=p245 lab=servo_load}
+C {lab_pin.sym} 2120 -560 0 1 {name=p246 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -560 0 0 {name=MSLB W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 -590 0 1 {name=p247 lab=vdd}
+C {lab_pin.sym} 2280 -560 0 0 {name=p248 lab=servo_load}
+C {lab_pin.sym} 2320 -530 0 1 {name=p249 lab=vcpd}
+C {lab_pin.sym} 2320 -560 0 1 {name=p250 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -360 0 0 {name=MSA W=0.42 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 -390 0 1 {name=p251 lab=servo_load}
+C {lab_pin.sym} 2080 -360 0 0 {name=p252 lab=vcp_top}
+C {lab_pin.sym} 2120 -330 0 1 {name=p253 lab=servo_tail}
+C {lab_pin.sym} 2120 -360 0 1 {name=p254 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -360 0 0 {name=MSB W=0.42 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 -390 0 1 {name=p255 lab=vcpd}
+C {lab_pin.sym} 2280 -360 0 0 {name=p256 lab=rep_mid}
+C {lab_pin.sym} 2320 -330 0 1 {name=p257 lab=servo_tail}
+C {lab_pin.sym} 2320 -360 0 1 {name=p258 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -160 0 0 {name=MST W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 -190 0 1 {name=p259 lab=servo_tail}
+C {lab_pin.sym} 2180 -160 0 0 {name=p260 lab=ibias}
+C {lab_pin.sym} 2220 -130 0 1 {name=p261 lab=vss}
+C {lab_pin.sym} 2220 -160 0 1 {name=p262 lab=vss}
 T {Input pair and tail} 0 500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M1A W=80 L=1 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=p77 lab=inj_pair}
@@ -183,7 +209,7 @@ C {lab_pin.sym} 20 1070 0 1 {name=p137 lab=vdd}
 C {lab_pin.sym} -20 1100 0 0 {name=p138 lab=load_a}
 C {lab_pin.sym} 20 1130 0 1 {name=p139 lab=load_a_mid}
 C {lab_pin.sym} 20 1100 0 1 {name=p140 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MC2A W=64 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MC2A W=32 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=p141 lab=load_a_mid}
 C {lab_pin.sym} -20 1300 0 0 {name=p142 lab=vcpd}
 C {lab_pin.sym} 20 1330 0 1 {name=p143 lab=load_a}
@@ -203,7 +229,7 @@ C {lab_pin.sym} 520 1070 0 1 {name=p153 lab=vdd}
 C {lab_pin.sym} 480 1100 0 0 {name=p154 lab=load_b}
 C {lab_pin.sym} 520 1130 0 1 {name=p155 lab=load_b_mid}
 C {lab_pin.sym} 520 1100 0 1 {name=p156 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1300 0 0 {name=MC2B W=64 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1300 0 0 {name=MC2B W=32 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1270 0 1 {name=p157 lab=load_b_mid}
 C {lab_pin.sym} 480 1300 0 0 {name=p158 lab=vcpd}
 C {lab_pin.sym} 520 1330 0 1 {name=p159 lab=load_b}

@@ -95,7 +95,7 @@ let share_cascodes_pct = share
 let density = onoise.m.xdut.xmt.msky130_fd_pr__nfet_01v8_lvt
 let share_tail_pct = 100 * density[0]^2 / total
 let share = 0
-foreach device xmr.msky130_fd_pr__nfet_01v8_lvt xmr1.msky130_fd_pr__nfet_01v8_lvt xmr2.msky130_fd_pr__nfet_01v8_lvt xmr3.msky130_fd_pr__nfet_01v8_lvt xmvr.msky130_fd_pr__nfet_01v8_lvt xmtr.msky130_fd_pr__nfet_01v8_lvt xmn1.msky130_fd_pr__nfet_03v3_nvt xmn2.msky130_fd_pr__nfet_03v3_nvt xmpb.msky130_fd_pr__pfet_01v8_lvt xmpv.msky130_fd_pr__pfet_01v8_lvt xmpn.msky130_fd_pr__pfet_01v8_lvt xmtp.msky130_fd_pr__pfet_01v8_lvt xmcp.msky130_fd_pr__pfet_01v8_lvt xmtpd.msky130_fd_pr__pfet_01v8_lvt xmcpd.msky130_fd_pr__pfet_01v8_lvt
+foreach device xmr.msky130_fd_pr__nfet_01v8_lvt xmr1.msky130_fd_pr__nfet_01v8_lvt xmr2.msky130_fd_pr__nfet_01v8_lvt xmr3.msky130_fd_pr__nfet_01v8_lvt xmvr.msky130_fd_pr__nfet_01v8_lvt xmtr.msky130_fd_pr__nfet_01v8_lvt xmn1.msky130_fd_pr__nfet_03v3_nvt xmn2.msky130_fd_pr__nfet_03v3_nvt xmpb.msky130_fd_pr__pfet_01v8_lvt xmpv.msky130_fd_pr__pfet_01v8_lvt xmpn.msky130_fd_pr__pfet_01v8_lvt xmtp.msky130_fd_pr__pfet_01v8_lvt xmcp.msky130_fd_pr__pfet_01v8_lvt xmrl.msky130_fd_pr__pfet_01v8_lvt xmrc.msky130_fd_pr__pfet_01v8_lvt xmsla.msky130_fd_pr__pfet_01v8_lvt xmslb.msky130_fd_pr__pfet_01v8_lvt xmsa.msky130_fd_pr__nfet_01v8_lvt xmsb.msky130_fd_pr__nfet_01v8_lvt xmst.msky130_fd_pr__nfet_01v8_lvt
   let density = onoise.m.xdut.$device
   let share = share + 100 * density[0]^2 / total
 end
