@@ -609,7 +609,7 @@ and the ``vcg`` leg come with the chopping matrix and are not drawn yet.
      - 16/1 a unit
      - gate ``vcp``
    * - cascodes of M2a, M2b
-     - 64/1, 8 fingers
+     - 32/0.5, 8 fingers
      - gate ``vcpd``, the diode side's own bias
    * - M4a, M4b
      - 18/3
@@ -623,9 +623,11 @@ and the ``vcg`` leg come with the chopping matrix and are not drawn yet.
    * - ``vcp`` stack
      - 0.65/1.5 in triode under 8/1
      - sets the copies' VSD, 0.17 to 0.26 V
-   * - ``vcpd`` stack
-     - 0.65/1.5 on ``vcp`` under 24/1
-     - the same triode node, a sparser cascode replica
+   * - ``vcpd`` servo
+     - replica 4.8/1.5 under 16/0.5 at 1 uA, NMOS pair 0.42/8 with a PMOS 1/1
+       mirror on a 1 uA tail
+     - holds the replica's inner node on ``vcp_top``, the copies' triode
+       node
    * - ``vcn`` stack
      - two natives 0.42/0.9 in series, gates joined
      - 1 uA
@@ -636,7 +638,7 @@ and the ``vcg`` leg come with the chopping matrix and are not drawn yet.
      - 4/0.35 and 20/0.35 gates, inverters 0.42/0.35 and 0.84/0.35
      - the steer is resized with the chopping matrix
 
-Run: ``signoff run signoff/chopper_ota.toml -j 6`` at commit 6faed0c, all on
+Run: ``signoff run signoff/chopper_ota.toml -j 6`` at commit 7dee85e, all on
 the schematic, 45 crossings a row (five corners, -40, 27 and 125 C, 1.1, 1.2
 and 1.5 V), the offset with 30 samples at tt and six crossings.
 
@@ -654,31 +656,31 @@ and 1.5 V), the offset with 30 samples at tt and six crossings.
      - ff, 125 C, 1.1 V
    * - ``ac.ugf_mhz``
      - 2 MHz (3)
-     - 3.37 to 6.59 MHz
+     - 3.38 to 6.62 MHz
      - ss, 125 C, 1.1 V
    * - ``ac.pm_deg``
      - own, 50 degrees
-     - 52.0 to 64.6 degrees
-     - fs, 125 C, 1.5 V
+     - 53.7 to 63.6 degrees
+     - ff, 27 C, 1.5 V
    * - ``step.overshoot_pct``
      - own, 20 %
-     - 2.8 to 14.3 %
-     - fs, 125 C, 1.5 V (2.8 % at ss, -40 C, 1.1 V)
+     - 3.6 to 12.5 %
+     - fs, 125 C, 1.5 V (3.6 % at ss, -40 C, 1.1 V)
    * - ``op.idd_ua``
      - 70 uA (35)
-     - 20.8 to 31.8 uA
+     - 21.8 to 32.5 uA
      - fs, 125 C, 1.5 V
    * - ``offset.vos_mv``
      - -12 to 12 mV (9)
-     - -8.21 to 7.56 mV
-     - tt, 125 C, 1.1 V (sigma 2.38 to 2.63 mV, mean -0.27 to -0.33 mV)
+     - -5.74 to 6.81 mV
+     - tt, 125 C, 1.1 V (sigma 1.88 to 2.09 mV, mean 0.46 to 0.54 mV)
    * - ``op.copy_ratio``
      - own, 3.9 to 4.1
-     - 3.896 to 4.127
-     - missed at sf, -40 C, 1.1 and 1.2 V (low) and fs, 125 C (high)
+     - 3.950 to 4.074
+     - tt, -40 C, 1.1 V (low) and fs, 125 C, 1.5 V (high)
    * - ``op.pair_margin_mv``
      - own, 50 mV
-     - 154 to 946 mV
+     - 152 to 948 mV
      - sf, -40 C, 1.1 V
    * - ``op.margin_tail_mv``
      - own, 50 mV
@@ -686,16 +688,16 @@ and 1.5 V), the offset with 30 samples at tt and six crossings.
      - sf, 27 C, 1.1 V
    * - ``ac.balance_margin_mv``
      - own, 50 mV
-     - 69.6 to 117 mV
-     - ff, -40 C, 1.5 V, with ``ac.vout_dc`` from 0.451 to 0.597 V
+     - 68.9 to 116 mV
+     - sf, -40 C, 1.1 V, with ``ac.vout_dc`` from 0.451 to 0.597 V
    * - ``window.window_margin_mv``
      - own, 50 mV
-     - 52.3 to 91.6 mV
-     - ff, -40 C, 1.1 V (M4b sinking 3 uA at VDD/2 - 100 mV)
+     - 51.2 to 91.0 mV
+     - sf, -40 C, 1.1 V
    * - ``noise.vn_1k_nv``
      - 50 nV/rtHz, stretch
-     - 63.5 to 98.9 nV/rtHz
-     - ss; 78.1 at tt, 27 C
+     - 62.9 to 98.2 nV/rtHz
+     - ss; 77.5 at tt, 27 C
 
 The phase margin is read on the loop through ``inn`` alone, because the offset
 buffer and the modulator close their loops there, and the two branches reach
@@ -730,22 +732,27 @@ Findings of the plan study and its review
      - serious
      - 3.89 pF of MIM on ``out``, and ``vcpd``, a bias of the diode-side
        cascodes' own. At fs, 125 C the diode has only 0.26 V of VSG, while
-       the copies need 0.20 V of VSD and the cascode 0.04 V of VDSsat and
-       more, so the cascode cannot saturate there by any bias. ``vcpd`` takes
-       the copies' triode node and a sparser cascode replica, which keeps
-       the diode's VSD within about 35 mV of its copies'.
-     - ``ac.pm_deg`` and ``step.overshoot_pct`` at all 45 crossings, and the
-       copy-ratio row, which this case leaves open (below).
+       its copies sit at 0.27 to 0.28 V of VSD and the cascode needs about
+       0.1 V of VDSsat (an operating-point print of the schematic in a deck
+       outside the project), so that cascode cannot saturate there whatever
+       its bias. A servo holds a replica of the diode branch on the copies'
+       triode node, and where that cannot be reached it turns the diode-side
+       cascodes fully on.
+     - ``ac.pm_deg``, ``step.overshoot_pct`` and ``op.copy_ratio`` at all
+       45 crossings (Copy ratio, below).
    * - RV1
      - A transmission gate between the amplifier and its load put a pole
        below the UGF.
      - serious
      - ``out`` is a port, and the static benches load it directly with 2 pF,
        with all switches in the netlist.
-     - ``tests/ota_gain.test``: at tt, 27 C, 1.2 V the UGF is 4.67 MHz
-       against 5.44 MHz from B gm1 / (2 pi C) with C = 2 pF + 3.89 pF
-       (-14.2 %, tolerance 15 %), and the gain 61.0 dB against 61.5 dB from
-       B gm1 Rout (gm1 = 51.2 uS, B = 3.94, Rout = 5.92 MOhm).
+     - ``tests/ota_gain.test``: at tt, 27 C, 1.2 V the UGF is 4.69 MHz
+       against 5.48 MHz from B gm1 / (2 pi C) with C = 2 pF + 3.89 pF
+       (-14.5 %, tolerance 15 %), and the gain 61.0 dB against 61.5 dB from
+       B gm1 Rout (gm1 = 51.2 uS, B = 3.96, Rout = 5.86 MOhm). About 6 % of
+       the UGF gap is the small-signal copy falling short of B, about 6 %
+       the roll-off of the transconductance by the UGF, and 3 % the 0.17 pF
+       of parasitics at ``out``.
    * - RV2
      - The injection nodes were not reachable under a layout fault.
      - serious
@@ -757,7 +764,7 @@ Findings of the plan study and its review
      - The window bench carries 3 uA either way at both edges. The loads are
        9.6/1.5 a unit (14.4 um2) so that M2d keeps its margin at 125 C,
        and the natives are 20/0.9 for M4b at -40 C.
-     - ``window.window_margin_mv`` at all 45 crossings, 52.3 mV at worst.
+     - ``window.window_margin_mv`` at all 45 crossings, 51.2 mV at worst.
        A sizing deck outside the project, with 6.4/1.5 loads and 16/0.9
        natives, read 35.9 mV on M2d at ff and fs, 125 C, 1.1 V.
    * - RV4
@@ -779,51 +786,69 @@ stack keeps 50 mV at the balance level and in the window at every crossing.
 Copy ratio
 ~~~~~~~~~~
 
-The copy-ratio row (``op.copy_ratio``, M2d over M2b, 3.9 to 4.1) misses at
-both ends, 3.896 at sf, -40 C, 1.1 V and 4.127 at fs, 125 C, 1.5 V. At fast
-PMOS and 125 C the diode-side cascode runs in triode, needs more VSG, and
-lifts the diode's drain, so the diode sits at less VSD than its copies (0.23
-against 0.27 V in the deck of PS2). At -40 C the same cascode has 0.57 V
-across it, far more than its diode-connected replica, and the diode sits at
-0.20 V against 0.17 V on its copies. In the PMOS units about 10 mV of VSD
-moves the copy by 1 %. The attempts, each run on all 45 crossings of the op
-bench with ``signoff sim`` on a changed copy of the netlist:
+The copy-ratio row (``op.copy_ratio``, M2d over M2b, 3.9 to 4.1) first
+missed at both ends with a plain replica bias on the diode-side cascodes,
+3.896 at sf, -40 C, 1.1 V and 4.127 at fs, 125 C, 1.5 V. At fast PMOS and
+125 C the diode-side cascode runs in triode, needs more VSG, and lifts the
+diode's drain, so the diode sat at less VSD than its copies (0.23 against
+0.27 V in the deck of PS2). At -40 C the same cascode has 0.57 V across it,
+far more than its diode-connected replica, and the diode sat at 0.20 V
+against 0.17 V on its copies. In the PMOS units about 10 mV of VSD moves the
+copy by 1 %. Each attempt below ran on all 45 crossings of the op bench with
+``signoff sim`` on a changed copy of the netlist:
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
-   * - Diode-side cascode and ``vcpd`` replica
+   * - Diode-side cascode and its bias
      - Copy ratio
      - Side effect
-   * - 64/1 with 24/1 (the schematic)
+   * - 64/1, replica 24/1 on the copies' triode node
      - 3.896 to 4.127
      -
-   * - 64/1 with 32/1 (equal density)
+   * - 64/1, replica 32/1 (equal density)
      - 3.908 to 4.133
      -
-   * - 128/1 with 48/1
+   * - 128/1, replica 48/1
      - 3.878 to 4.111
      -
-   * - 96/1.5 with 36/1.5
+   * - 96/1.5, replica 36/1.5
      - 3.900 to 4.124
      -
-   * - 64/2 with 24/2
+   * - 64/2, replica 24/2
      - 3.936 to 4.145
      - phase margin 45.5 degrees at fs, 125 C, 1.5 V
-   * - 96/2 with 36/2
+   * - 96/2, replica 36/2
      - 3.922 to 4.131
      - phase margin 42.5 degrees
-   * - 64/1 with 24/1, triode replicas 0.75/1.5
+   * - 64/1, replica 24/1, triode replicas 0.75/1.5
      - 3.883 to 4.105
      - window margin 44.7 mV
+   * - 64/1, servo with an NMOS pair 4/1
+     - up to 5.10 at sf, -40 C
+     - the servo's output cannot reach the 0.23 V that a 1 um cascode needs
+       there
+   * - 64/0.5, servo with an NMOS pair 0.42/8
+     - 3.947 to 4.070
+     - phase margin 49.2 degrees at fs, 125 C, 1.5 V
+   * - 64/0.35, the same servo
+     - 3.893 to 4.068
+     -
+   * - 32/0.5, the same servo (the schematic)
+     - 3.950 to 4.074
+     - phase margin 53.7 degrees at worst
 
-A wider cascode helps the hot end and hurts the cold one, a longer one helps
-the cold end but lowers the pole at the diode's inner node, and a lower VSD
-for all loads costs the window. What is left is a bias that holds the diode's
-inner node on its copies' by feedback. The row stays open as
-``chopper_ota:spec:copy_ratio/schematic``. The copy error is the same in both
-load mirrors, so the balance level and the gain do not depend on it.
+A plain replica cannot follow both ends, because a wider cascode helps the hot
+end and hurts the cold one, and a longer one lowers the pole at the diode's
+inner node. The servo compares a replica of the diode branch (4.8/1.5 under
+16/0.5 at 1 uA) with ``vcp_top`` and drives ``vcpd``. Where VSG2 is too small
+to reach the copies' VSD it drives ``vcpd`` to its floor and the diode-side
+cascodes go fully on, which brings the diode's VSD to VSG2. The short 0.5 um
+cascode keeps the needed ``vcpd`` above the servo's floor at slow PMOS and
+-40 C, and the narrower 32 um one gave back the phase margin that the 64 um
+one lost. The servo and its replica take seven devices where the plain replica
+took two, and 1 uA more.
 
 Offset and noise against hand values
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -834,18 +859,18 @@ referred to the input by its gm over the pair's (the copies and the mirror
 through B). Each pair device is its own entry, which gives the sqrt(2) of a
 pair. The pair gives 0.61 mV a device, the loads 1.34 mV, the copies
 0.65 mV and the mirror 0.44 mV, 2.36 mV in all. Thirty instances in one tt_mm
-deck (seed 1) give a sigma of 1.74 mV, 26 % below the table and inside its
+deck (seed 1) give a sigma of 1.98 mV, 16 % below the table and inside its
 35 % tolerance. The table runs high, because a threshold shift of
 pfet_01v8_lvt moves its current as only 0.88 of a gate shift in these
-models. Signoff's own samples give 2.38 to 2.63 mV at the six crossings.
+models. Signoff's own samples give 1.88 to 2.09 mV at the six crossings.
 
 ``tests/ota_noise.test`` compares the white floor at 100 kHz, tt, 27 C, with
 the thermal noise of the pair, the loads, the copies and the mirror by hand.
-The bench gives 36.1 nV/rtHz against 28.0 by hand, 29 % high, and the test
+The bench gives 36.0 nV/rtHz against 28.0 by hand, 28 % high, and the test
 is a listed miss (``miss:ota-noise-hand``). The kit's nfet_01v8_lvt gives
 1.65 times 2qId on a single 80/1 device in weak inversion and 2.5 times
 4kT(2/3)gm on the 18/3 mirror device, which accounts for the gap. At 1 kHz,
-78.1 nV/rtHz at tt, 27 C is 38 % the loads, 27 % the mirror, 25 % the pair
+77.5 nV/rtHz at tt, 27 C is 38 % the loads, 27 % the mirror, 26 % the pair
 and 10 % the copies in power, and 80 % of it is 1/f noise. The bench feeds
 ``inp`` from ``vcm`` through a 1 s RC, because ``vcm`` itself carries about
 860 nV/rtHz at 1 kHz from the reference devices. That matters wherever
@@ -856,13 +881,14 @@ Variants the layout will need
 
 The library does not yet draw every device of the schematic. Missing are an
 NMOS pair of 80/1 (16 fingers of 5 um), the PMOS 1:4 load of 9.6/1.5 units
-with 16/1 cascodes on the copies and a 64/1 cascode on the diode (the mirror
+with 16/1 cascodes on the copies and a 32/0.5 cascode on the diode (the mirror
 primitive draws one cascode width for every unit), the NMOS 1:1 mirror 18/3
 with 20/0.9 natives, a 1:1:1:1 NMOS mirror of 0.42/0.35 and a 1:1:1 PMOS
 mirror of 2.1/4, the stacks of the ``vcm`` replica, the native bias and the
-two PMOS cascode biases, a 44-unit MIM array without dummies, and the
+PMOS cascode bias and of the ``vcpd`` servo, a 44-unit MIM array without dummies, and the
 switch banks.
 
-The whole run took 124 s with six jobs on an eight-core machine (signoff run
-at commit 6faed0c). Its time on two cores is in the CI record of the commit
-that carries this section.
+The whole run took about two minutes with six jobs on an eight-core machine.
+``.ci/run`` at commit 863ca81, on a clean clone limited to two cores
+(``taskset -c 0,1``), took 804 s for the build, the own tests and both
+sign-off runs.
