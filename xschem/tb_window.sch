@@ -58,10 +58,11 @@ op
 let half_vdd = v(vdd) / 2
 set half = $&half_vdd
 set worst = 1e6
+set reached = 1
 
-* The differential input is swept at each forced level, and the run stops on a
-* level where the output cannot carry the current. A positive current leaves
-* out into the forcing source, so the block sources it.
+* The differential input is swept at each forced level until out carries the
+* current. A positive current leaves out into the forcing source, so the
+* block sources it.
 foreach case low_source low_sink high_source high_sink
   set shift = 0.1
   set target = 3e-6
@@ -86,6 +87,10 @@ foreach case low_source low_sink high_source high_sink
   alter Vdiff dc = $&diff_in
   op
   let current_ua = i(Vforce) * 1e6
+  let missed = abs(i(Vforce) - $target)
+  if missed > 1e-8
+    set reached = 0
+  end
   let m2d = (@m.xdut.xm2d.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xm2d.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
   let mc2d = (@m.xdut.xmc2d.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xmc2d.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
   let m4b = (@m.xdut.xm4b.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm4b.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
@@ -106,7 +111,12 @@ foreach case low_source low_sink high_source high_sink
   end
   alter Vdiff dc = 0
 end
-let window_margin_mv = $worst
-print window_margin_mv
+* no figure unless every case carried its current
+if $reached = 1
+  let window_margin_mv = $worst
+  print window_margin_mv
+else
+  echo window: out did not carry the forced current in every case
+end
 .endc
 "}
