@@ -765,6 +765,9 @@ Findings of the plan study and its review
        9.6/1.5 a unit (14.4 um2) so that M2d keeps its margin at 125 C,
        and the natives are 20/0.9 for M4b at -40 C.
      - ``window.window_margin_mv`` at all 45 crossings, 51.2 mV at worst.
+       The bench prints no figure unless ``out`` carried the forced current
+       in all four cases, and ``tests/ota_benches.test`` checks its
+       least-margin pick in two case orders and the sense of its currents.
        A sizing deck outside the project, with 6.4/1.5 loads and 16/0.9
        natives, read 35.9 mV on M2d at ff and fs, 125 C, 1.1 V.
    * - RV4
