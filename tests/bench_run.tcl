@@ -49,3 +49,33 @@ proc run_ngspice {dir text} {
     }
     return $figures
 }
+
+# A finite number; string is double alone takes nan and inf
+proc number {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
+}
+
+# A printed figure as a finite number, or an error that names it
+proc figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "$name not printed"
+    }
+    set value [dict get $figures $name]
+    if {![number $value]} {
+        error "$name garbled: '$value'"
+    }
+    return $value
+}
+
+# A_VT of a model in V um, from the kit's mismatch switch
+proc avt {model} {
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]
+    if {![file readable $path]} {
+        error "no mismatch parameters at $path"
+    }
+    set pattern "sw_mm_vth0_sky130_fd_pr__${model}\\s*=\\s*(\\S+)"
+    if {![regexp -line $pattern [read_file $path] -> value] || ![string is double -strict $value]} {
+        error "no threshold mismatch of $model in $path"
+    }
+    return $value
+}

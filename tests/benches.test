@@ -194,19 +194,6 @@ test copy-error-sense "copy errors of the OTA mirrors with their references move
 
 # Output resistance of the cascoded copy
 
-# A printed figure as a finite number, or an error that names it
-proc figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "$name not printed"
-    }
-    set value [dict get $figures $name]
-    if {![string is double -strict $value]
-            || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
-        error "$name garbled: '$value'"
-    }
-    return $value
-}
-
 # Cascode output resistance from the copy's operating point, in MOhm from
 # conductances in uS. The cascode's bulk is on vdd, so gmbs adds to its gm.
 proc cascode_rout {figures} {

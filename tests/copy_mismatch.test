@@ -17,19 +17,6 @@ set model pfet_01v8_lvt
 set reference 2e-6
 set samples 30
 
-# A_VT of a model in V um, from the kit's mismatch switch
-proc avt {model} {
-    set path [file join $::kit continuous models_global.spice]
-    if {![file readable $path]} {
-        error "no mismatch parameters at $path"
-    }
-    set pattern "sw_mm_vth0_sky130_fd_pr__${model}\\s*=\\s*(\\S+)"
-    if {![regexp -line $pattern [read_file $path] -> value] || ![string is double -strict $value]} {
-        error "no threshold mismatch of $model in $path"
-    }
-    return $value
-}
-
 # Gate area of the input and of every output, in um2, from the variant table
 proc areas {cell} {
     set entry [lindex [prims::variants [list $cell]] 0]

@@ -12,18 +12,6 @@ proc run_bench {bench replacements} {
     run_deck $::root $::work $bench chopper_ota $replacements ""
 }
 
-# A printed figure as a number, or an error that names it
-proc figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "$name not printed"
-    }
-    set value [dict get $figures $name]
-    if {![string is double -strict $value]} {
-        error "$name garbled: '$value'"
-    }
-    return $value
-}
-
 # The least of the named figures
 proc least {figures names} {
     set values [lmap name $names {figure $figures $name}]

@@ -14,19 +14,6 @@ set load 2e-12
 set cap_side 6.5
 set cap_units 44
 
-# A printed figure as a finite number, or an error that names it
-proc figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "$name not printed"
-    }
-    set value [dict get $figures $name]
-    if {![string is double -strict $value]
-            || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
-        error "$name garbled: '$value'"
-    }
-    return $value
-}
-
 # Kit parameters
 
 # sw_cap_mim_ca (F/um2) and sw_cap_mim_dw (m) at a corner, from the corner's

@@ -25,19 +25,6 @@ set tolerance 0.35
 # devices only move the common mode.
 set roles {M1A pair M1B pair M2A load M2B load M2C copy M2D copy M4A mirror M4B mirror}
 
-# A_VT of a model in V um, from the kit's mismatch switch
-proc avt {model} {
-    set path [file join $::kit continuous models_global.spice]
-    if {![file readable $path]} {
-        error "no mismatch parameters at $path"
-    }
-    set pattern "sw_mm_vth0_sky130_fd_pr__${model}\\s*=\\s*(\\S+)"
-    if {![regexp -line $pattern [read_file $path] -> value] || ![string is double -strict $value]} {
-        error "no threshold mismatch of $model in $path"
-    }
-    return $value
-}
-
 # Model, W, L and mult of each named device in a subcircuit's text, in um
 proc geometry {text names} {
     regsub -all {\n\+} $text { } text
@@ -73,11 +60,6 @@ proc copy_ratio {devices} {
         lappend aspect [expr {double([dict get $entry w]) * [dict get $entry mult] / [dict get $entry l]}]
     }
     expr {[lindex $aspect 1] / [lindex $aspect 0]}
-}
-
-# A finite number; string is double alone takes nan and inf
-proc number {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
 }
 
 proc gm_name {name} {
