@@ -11,24 +11,37 @@ proc read_file {path} {
 # Run the deck of bench from build/benches in a new folder under work, with
 # its text replaced as deck_map asks and extra lines before .endc, on copies
 # of the cells' schematics replaced as schematic_map asks; returns the
-# printed figures
+# printed figures. A replacement whose text is in none of its files is an
+# error, so a changed deck cannot turn a planted case into a plain rerun.
 proc run_deck {root work bench cells deck_map extra {schematic_map {}}} {
     set dir [file join $work $bench[incr ::bench_runs]]
     file mkdir $dir
     set deck [read_file [file join $root build benches $bench.spice]]
+    require_keys $deck_map $deck "the $bench deck"
     set deck [string map $deck_map $deck]
     set deck [string map [list ".endc" "$extra\n.endc"] $deck]
     set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set header [list "* $bench second simulation" ".lib $lib tt"]
+    set schematics {}
     foreach cell $cells {
         set text [read_file [file join $root build spice $cell.spice]]
+        append schematics $text
         set file [open [file join $dir $cell.spice] w]
         puts $file [string map $schematic_map $text]
         close $file
         lappend header ".include [file join $dir $cell.spice]"
     }
+    require_keys $schematic_map $schematics "the schematics of $cells"
     lappend header ".param vdd=1.2" ".temp 27" ".option seed=1"
     return [run_ngspice $dir "[join $header \n]\n[regsub {^[^\n]*\n} $deck {}]"]
+}
+
+proc require_keys {map text where} {
+    foreach {key value} $map {
+        if {[string first $key $text] < 0} {
+            error "'$key' not in $where"
+        }
+    }
 }
 
 # Run a deck's text with one thread in its folder; returns the printed figures

@@ -60,6 +60,10 @@ test window-unreachable "a current that the input sweep cannot reach prints no m
     dict exists $figures window_margin_mv
 } -result 0
 
+test replacement-missing "a replacement whose text is not in the deck fails the run" -body {
+    list [catch {run_bench window [list "foreach case missing_case" "foreach case low_sink"]} message] $message
+} -result {1 {'foreach case missing_case' not in the window deck}}
+
 # balance margins, as built and with the first and last entries exchanged
 set balance_names {margin_m2d_mv margin_mc2d_mv margin_m4b_mv margin_mc4b_mv}
 set ac [run_bench ac {}]

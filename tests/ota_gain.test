@@ -107,17 +107,6 @@ proc ugf_matches {figures capacitance tolerance} {
 
 # Simulations
 
-# Replacements in a bench deck, each of whose keys must be found in it
-proc checked_map {bench map} {
-    set deck [read_file [file join $::root build benches $bench.spice]]
-    foreach {key value} $map {
-        if {[string first $key $deck] < 0} {
-            error "'$key' not in the $bench deck"
-        }
-    }
-    return $map
-}
-
 # The bench's own run, with gm1 and the currents of the copy read at its
 # operating point
 set op_probe [join [list "print vout_dc" \
@@ -148,9 +137,9 @@ set ota_figures {}
 proc ota_run {} {
     if {![llength $::ota_figures]} {
         set bench [run_deck $::root $::work ac chopper_ota \
-            [checked_map ac [list "print vout_dc" $::op_probe]] ""]
+            [list "print vout_dc" $::op_probe] ""]
         puts "ac: $bench"
-        set output [run_deck $::root $::work ac chopper_ota [checked_map ac $::rout_map] $::rout_probe]
+        set output [run_deck $::root $::work ac chopper_ota $::rout_map $::rout_probe]
         puts "rout: [dict filter $output key rout_mohm c_out_pf]"
         foreach name {rout_mohm c_out_pf} {
             dict set bench $name [figure $output $name]
