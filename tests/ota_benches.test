@@ -12,6 +12,10 @@ proc run_bench {bench replacements} {
     run_deck $::root $::work $bench chopper_ota $replacements ""
 }
 
+proc run_bench_extra {bench replacements extra} {
+    run_deck $::root $::work $bench chopper_ota $replacements $extra
+}
+
 # The least of the named figures
 proc least {figures names} {
     set values [lmap name $names {figure $figures $name}]
@@ -59,6 +63,34 @@ test window-unreachable "a current that the input sweep cannot reach prints no m
     set figures [run_bench window [list "set target = 3e-6" "set target = 3e-3"]]
     dict exists $figures window_margin_mv
 } -result 0
+
+# The steer's on-resistance from the devices' conductance against a second
+# simulation: 100 nA pushed through the closed gate into out1 at the level
+# that the bench found worst
+test steer-second "the steer figure matches the drop of 100 nA through the gate" -body {
+    set level [figure $window steer_level_v]
+    set probe [join [list \
+        "alter Vforce dc = $level" "alter Vdiff dc = 0" "op" "set drop0 = \$&v(out1)" \
+        "alter Itest dc = 1e-7" "op" "set drop1 = \$&v(out1)" \
+        "let steer_check_kohm = (\$drop1 - \$drop0) / 1e-7 / 1000" "print steer_check_kohm"] \n]
+    set figures [run_bench_extra window \
+        [list "Vforce out 0 {vdd/2}" "Vforce out 0 {vdd/2}\nItest 0 out1 dc 0"] $probe]
+    set ratio [expr {[figure $figures steer_check_kohm] / [figure $window steer_kohm]}]
+    expr {abs($ratio - 1) < 0.03 ? "ok" : "ratio $ratio"}
+} -result ok
+
+# Inside the window both gates conduct least, so the worst level is not an edge
+test steer-inside "the worst steer level lies inside the window, not at its edges" -body {
+    set level [figure $window steer_level_v]
+    expr {$level > 0.5 && $level < 0.7}
+} -result 1
+
+test steer-reversed "the levels in the reverse order give the same greatest resistance" -body {
+    set levels "-0.1 -0.075 -0.05 -0.025 0 0.025 0.05 0.075 0.1"
+    set figures [run_bench window [list "foreach shift $levels" "foreach shift [lreverse $levels]"]]
+    list [expr {abs([figure $figures steer_kohm] - [figure $window steer_kohm]) < 1e-6}] \
+        [expr {abs([figure $figures steer_level_v] - [figure $window steer_level_v]) < 1e-6}]
+} -result {1 1}
 
 test replacement-missing "a replacement whose text is not in the deck fails the run" -body {
     list [catch {run_bench window [list "foreach case missing_case" "foreach case low_sink"]} message] $message

@@ -12,7 +12,7 @@ set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
 # bench load and compensation array
 set load 2e-12
 set cap_side 6.5
-set cap_units 44
+set cap_units 40
 
 # Kit parameters
 
@@ -158,7 +158,7 @@ test ota-gain-hand "open-loop gain within 1 dB of B gm1 Rout" -body {
     gain_matches $figures 1.0
 } -result 1
 
-# The hand C is the load plus 44 units of the kit's MIM capacitor, from the
+# The hand C is the load plus 40 units of the kit's MIM capacitor, from the
 # kit's parameter files. The small-signal copy short of the current ratio,
 # parasitics at out and the poles past the UGF all pull the bench below it.
 test ota-ugf-hand "UGF within 15 % of B gm1 / 2 pi C" -body {
@@ -167,6 +167,16 @@ test ota-ugf-hand "UGF within 15 % of B gm1 / 2 pi C" -body {
     puts [format "ugf: C %.4g pF (%.4g pF at out), hand %.4g MHz, bench %.4g MHz" \
         [expr {1e12 * $capacitance}] [figure $figures c_out_pf] \
         [hand_ugf_mhz $figures $capacitance] [figure $figures ugf_mhz]]
+    ugf_matches $figures $capacitance 0.15
+} -result 1
+
+# The same comparison with the capacitance that out presents in the second
+# simulation, which also holds the junctions and channels of the output steer
+test ota-ugf-out "UGF within 15 % of B gm1 / 2 pi C with the simulated C at out" -body {
+    set figures [ota_run]
+    set capacitance [expr {1e-12 * [figure $figures c_out_pf]}]
+    puts [format "ugf at out: C %.4g pF, hand %.4g MHz, bench %.4g MHz" \
+        [figure $figures c_out_pf] [hand_ugf_mhz $figures $capacitance] [figure $figures ugf_mhz]]
     ugf_matches $figures $capacitance 0.15
 } -result 1
 

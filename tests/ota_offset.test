@@ -162,7 +162,8 @@ proc deck {corner count seed devices} {
         "Vsup vdd 0 $::supply" "Vref vref 0 [expr {$::supply / 2}]"]
     for {set index 1} {$index <= $count} {incr index} {
         lappend lines "X$index vdd 0 inp$index out$index vcm$index ibias$index vdd 0 0\
-            out$index out1_$index out2_$index vref pair$index mirror$index tail$index $::cell" \
+            out$index out1_$index out2_$index vref pair$index mirror$index tail$index 0 0\
+            vcg$index $::cell" \
             "Iref$index vdd ibias$index $::reference" \
             "Einp$index inp$index 0 vcm$index 0 1" \
             "Cload$index out$index 0 2p"

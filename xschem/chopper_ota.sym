@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -180 100 -180 {}
-L 4 100 -180 100 180 {}
-L 4 100 180 -100 180 {}
-L 4 -100 180 -100 -180 {}
+L 4 100 -180 100 260 {}
+L 4 100 260 -100 260 {}
+L 4 -100 260 -100 -180 {}
 L 4 -120 -150 -100 -150 {}
 L 4 -120 -110 -100 -110 {}
 L 4 -120 -70 -100 -70 {}
@@ -27,6 +27,9 @@ L 4 100 10 120 10 {}
 L 4 100 50 120 50 {}
 L 4 100 90 120 90 {}
 L 4 100 130 120 130 {}
+L 4 -120 170 -100 170 {}
+L 4 -120 210 -100 210 {}
+L 4 100 170 120 170 {}
 B 5 -122.5 -152.5 -117.5 -147.5 {name=vdd dir=inout sim_pinnumber=1}
 B 5 -122.5 -112.5 -117.5 -107.5 {name=vss dir=inout sim_pinnumber=2}
 B 5 -122.5 -72.5 -117.5 -67.5 {name=inp dir=in sim_pinnumber=3}
@@ -43,6 +46,9 @@ B 5 117.5 7.5 122.5 12.5 {name=vref dir=inout sim_pinnumber=13}
 B 5 117.5 47.5 122.5 52.5 {name=inj_pair dir=inout sim_pinnumber=14}
 B 5 117.5 87.5 122.5 92.5 {name=inj_mirror dir=inout sim_pinnumber=15}
 B 5 117.5 127.5 122.5 132.5 {name=tail dir=inout sim_pinnumber=16}
+B 5 -122.5 167.5 -117.5 172.5 {name=cm dir=in sim_pinnumber=17}
+B 5 -122.5 207.5 -117.5 212.5 {name=short dir=in sim_pinnumber=18}
+B 5 117.5 167.5 122.5 172.5 {name=vcg dir=out sim_pinnumber=19}
 T {vdd} -95 -158 0 0 0.15 0.15 {}
 T {vss} -95 -118 0 0 0.15 0.15 {}
 T {inp} -95 -78 0 0 0.15 0.15 {}
@@ -59,5 +65,8 @@ T {vref} 95 2 0 1 0.15 0.15 {}
 T {inj_pair} 95 42 0 1 0.15 0.15 {}
 T {inj_mirror} 95 82 0 1 0.15 0.15 {}
 T {tail} 95 122 0 1 0.15 0.15 {}
+T {cm} -95 162 0 0 0.15 0.15 {}
+T {short} -95 202 0 0 0.15 0.15 {}
+T {vcg} 95 162 0 1 0.15 0.15 {}
 T {chopper_ota} -40 -8 0 0 0.25 0.25 {}
 T {@name} 105 -195 0 0 0.2 0.2 {}

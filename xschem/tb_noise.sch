@@ -22,6 +22,9 @@ C {lab_pin.sym} 420 10 0 1 {name=p13 lab=vref}
 C {lab_pin.sym} 420 50 0 1 {name=p14 lab=inj_pair}
 C {lab_pin.sym} 420 90 0 1 {name=p15 lab=inj_mirror}
 C {lab_pin.sym} 420 130 0 1 {name=p16 lab=tail}
+C {lab_pin.sym} 180 170 0 0 {name=p30 lab=0}
+C {lab_pin.sym} 180 210 0 0 {name=p31 lab=0}
+C {lab_pin.sym} 420 170 0 1 {name=p32 lab=vcg}
 C {vsource.sym} -300 0 0 0 {name=Vsup value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} -300 -30 0 0 {name=p17 lab=vdd}
 C {gnd.sym} -300 30 0 0 {name=l1 lab=0}

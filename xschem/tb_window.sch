@@ -22,6 +22,9 @@ C {lab_pin.sym} 420 10 0 1 {name=p13 lab=vref}
 C {lab_pin.sym} 420 50 0 1 {name=p14 lab=inj_pair}
 C {lab_pin.sym} 420 90 0 1 {name=p15 lab=inj_mirror}
 C {lab_pin.sym} 420 130 0 1 {name=p16 lab=tail}
+C {lab_pin.sym} 180 170 0 0 {name=p34 lab=0}
+C {lab_pin.sym} 180 210 0 0 {name=p35 lab=0}
+C {lab_pin.sym} 420 170 0 1 {name=p36 lab=vcg}
 C {vsource.sym} -300 0 0 0 {name=Vsup value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} -300 -30 0 0 {name=p17 lab=vdd}
 C {gnd.sym} -300 30 0 0 {name=l1 lab=0}
@@ -59,6 +62,7 @@ let half_vdd = v(vdd) / 2
 set half = $&half_vdd
 set worst = 1e6
 set reached = 1
+set steer_worst = 0
 
 * The differential input is swept at each forced level until out carries the
 * current. A positive current leaves out into the forcing source, so the
@@ -111,6 +115,24 @@ foreach case low_source low_sink high_source high_sink
   end
   alter Vdiff dc = 0
 end
+
+* On-resistance of the out1 steer across the window, where out1 carries no
+* current and follows out
+foreach shift -0.1 -0.075 -0.05 -0.025 0 0.025 0.05 0.075 0.1
+  let level = $half + $shift
+  set forced = $&level
+  alter Vforce dc = $forced
+  op
+  let steer = 1e-3 / (@m.xdut.xmso1n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xmso1p.msky130_fd_pr__pfet_01v8_lvt[gds])
+  if steer gt $steer_worst
+    set steer_worst = $&steer
+    set steer_level = $forced
+  end
+end
+let steer_kohm = $steer_worst
+let steer_level_v = $steer_level
+print steer_kohm steer_level_v
+
 * no figure unless every case carried its current
 if $reached = 1
   let window_margin_mv = $worst

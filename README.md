@@ -25,9 +25,11 @@ nominal, with every binding row held from 1.1 to 1.5 V and -40 to 125 C.
 
 The chopped OTA (`chopper_ota`) is drawn at schematic level in
 `xschem/chopper_ota.sch` from the kit's device symbols, with every size
-entered there. Its benches are the `xschem/tb_*.sch` testbenches that
-`signoff/chopper_ota.toml` names, and `doc/design_review.rst` records its
-sizing. Its layout is not drawn yet.
+entered there, including its three-phase switch matrix and the gates' own
+bias leg `vcg`. Its benches are the `xschem/tb_*.sch` testbenches that
+`signoff/chopper_ota.toml` names: the static benches hold `phi1` high, and
+`tb_chop.sch` runs the paper's injection test in its short form.
+`doc/design_review.rst` records the sizing. The layout is not drawn yet.
 
 The variants are listed in `prims/variants.tcl`. An illegal parameter (an L
 below 0.35 um, a W below 0.42 um, a finger count that cannot form the
@@ -65,5 +67,6 @@ Nothing under `build/` is committed.
 | `xschem/` | symbols, the OTA's schematic, testbench schematics and the xschemrc that loads the kit's |
 | `checks/` | our own checks (`ring_net.tcl` checks a lone guard ring's net, `guard_ring_rule.py` requires every transistor to sit in a closed tap ring of its own type, and every ring of a cell without transistors to be closed) |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `benches/studies/` | study decks and scripts outside the sign-off run, with their commands in `doc/design_review.rst` |
 | `tests/` | tcltest files, `cases/` for inputs we write, `fixtures/` for files from elsewhere |
 | `doc/` | the design review table and short reports |
