@@ -24,8 +24,9 @@ copy mismatch of the OTA's mirrors, the output resistance of the OTA's
 cascoded copies and the capacitance of every MIM group (``doc/prims.md``).
 The guard-ring rule check runs on every built cell, and measures the rings
 of a cell with no transistor on their own. The OTA exists as a schematic with
-its static benches (the last section). Its chopping matrix, its layout and
-the planted faults of the specification do not exist yet. A test that is not
+its static benches, its three-phase switch matrix and the chopping bench (the
+last sections). Its layout and the planted faults of the specification do not
+exist yet. A test that is not
 built is named below together with its row in ``signoff/pending``, and it
 covers nothing until it runs.
 
@@ -74,8 +75,12 @@ or kept with a written reason, and no requirement was eased.
        the NMOS stack at sf, -40 C. Case 2 of the second review gives the M4
        numbers.
      - ``ac.vout_dc`` (0.451 to 0.597 V), the gain and the balance margins at
-       all 45 crossings on the schematic. The switch margins come with the
-       chopping matrix, listed as ``unbuilt:chopper``.
+       all 45 crossings on the schematic. The output steer's on-resistance
+       row ``steer_resistance`` holds 12.9 kOhm at worst (ss, -40 C, 1.1 V,
+       with ``out`` at 0.55 V), and the chopping bench's rows hold the
+       transmission gates of the drain swap, S3a, S3b, ``cm`` and ``short``
+       at the 20 extreme crossings (Chopping matrix). The banks' own rows
+       come with the switch-bank primitive, listed as ``unbuilt:chopper``.
    * - DR3
      - The pair drains float in phase 3. In a small tt deck with the pair off
        and its drain switches open, the 5 nA injection drove the M1a drain to
@@ -85,11 +90,12 @@ or kept with a written reason, and no requirement was eased.
      - serious
      - S3a and S3b keep Ia and Ib flowing in phase 3 and hold each drain on
        its load. No node floats in any phase.
-     - The chopping benches print the lowest and highest voltage of the pair
-       drains and of the M2c drain, which must stay within -0.3 V and
-       VDD + 0.3 V. A1 is compared with the recomputed 12.6 mV, and one run
-       with gmin ten times larger must move A1 by less than 1 %. Not built
-       yet, listed as ``unbuilt:chopper_ota``.
+     - The chopping bench prints the lowest and highest voltage of the pair
+       drains and of the M2c drain, and the row ``node_room`` holds them
+       within -0.3 V and VDD + 0.3 V at the 20 extreme crossings (331 mV of
+       room at worst). ``tests/chop_bench.test`` compares A1 with B i R 2/3
+       through the load's pole (12.45 mV) and reruns the bench with gmin ten
+       times larger, which must move A1 by less than 1 % (Chopping matrix).
    * - DR4
      - The primitives as first listed cannot draw the OTA. The ``mirror`` units
        share gate and source, so there is no cascode row, and ``chopper`` drew
@@ -149,8 +155,12 @@ or kept with a written reason, and no requirement was eased.
        shorts are written as faults too and listed as misses if they escape.
        The bench fails when A1 is below 1 mV.
      - Fault runs of ``spec:rejection`` for all three shorts, with their
-       figures recorded. Not built yet, listed as
-       ``unbuilt:fault_shorted_switch`` and ``unbuilt:fault_extra_cases``.
+       figures recorded. On the schematic ``benches/studies/chop_shorts.tcl``
+       straps each switch with a 0 V source: the ``out1`` strap gives
+       19.3 dB, S1a 60.8 dB, and the ``vref`` strap leaves A1 at 1e-8 mV, so
+       the bench prints no figure (Chopping matrix). The planted faults come
+       with the layout, listed as ``unbuilt:fault_shorted_switch`` and
+       ``unbuilt:fault_extra_cases``.
    * - DR7
      - The 9 mV offset budget does not close together with 50 degrees of phase
        margin if the loads sit in weak inversion. The loads and copies alone
@@ -187,11 +197,13 @@ or kept with a written reason, and no requirement was eased.
      - moderate
      - The Fourier window spans whole injection periods, and the recomputed
        expectation includes the RC response.
-     - The short form prints A1, A2 and the recomputed value, and the
-       project's tests compare one point with that value. Not built yet,
-       listed as ``unbuilt:chopper_ota`` and ``unbuilt:paper_reproduction``.
-       The ideal RC of ``chop_offset_range.sp`` (second review, case 1) gives
-       12.60 mV, which checks the expected value but not the bench.
+     - The short form reads two whole 4 ms periods after 2 ms of settling and
+       prints A1, A2 and the recomputed 12.45 mV, and
+       ``tests/chop_bench.test`` compares A1 at tt, 27 C, 1.2 V with it
+       (Chopping matrix). The long form is listed as
+       ``unbuilt:paper_reproduction``. The ideal RC of
+       ``chop_offset_range.sp`` (second review, case 1) gives 12.60 mV for
+       its own load.
    * - DR10
      - CI time is not measured yet. The lock implies about 360 ngspice runs
        (45 ac, 45 op, 5 noise, 180 offset, 20 rejection) and about 65 more
@@ -201,8 +213,9 @@ or kept with a written reason, and no requirement was eased.
      - ``signoff run -j`` with the core count. The first OTA issue times one
        rejection transient and the whole run on 2 cores.
      - CI wall time recorded in the closing note of every issue that adds
-       runs. Nothing has been timed yet, because no OTA bench exists (listed
-       as ``unbuilt:chopper_ota``).
+       runs. One rejection transient (10 ms) takes 4.4 s on one core, and the
+       chop bench runs two. The whole ``signoff run
+       signoff/chopper_ota.toml`` timings are in Chopping matrix.
 
 Second review
 -------------
@@ -494,21 +507,24 @@ Summary of the second review
      - Rule for the OTA
      - Carried by
    * - 1
-     - not built yet
-     - Rejection bench with 100 kOhm and 2.2 nF per output and injections of
-       50 nA and 200 nA. Rejection row with fixed-seed mismatch samples that
-       also checks each output stays within 50 mV of the balance level.
-     - ``chopper_ota:spec:rejection``
+     - built
+     - Rejection bench with 33 kOhm and 6.8 nF per output and injections of
+       150 nA and 600 nA, for the NMOS form's larger Gm. The rejection holds at
+       30 fixed-seed mismatch samples, and ``out`` outside the gaps, ``out1``
+       and ``out2`` stay within VDD/2 plus or minus 100 mV at every sample.
+     - the rows ``rejection_mismatch`` and ``output_excursion``, met
+       (Chopping matrix)
    * - 2
      - wrong
      - None added. The plan's M4 rule stands, with 0.29 to 0.34 V of balance
        at sf, -40 C, 1.1 V for an M4 at 0.27 V at fs, 125 C.
      - the rows ``balance_margin`` and ``output_window``, met
    * - 3
-     - not built yet
-     - ``vref`` is an output made by a replica of the output mirror's diode
-       side and is used by every chopping bench.
-     - replaced by ``vref`` at VDD/2 and the ``output_window`` row
+     - replaced
+     - ``vref`` is an input at VDD/2, as the paper's external reference, in
+       every bench. The block keeps every output device 50 mV in saturation
+       within VDD/2 plus or minus 100 mV.
+     - the rows ``output_window`` and ``output_excursion``, met
 
 Review of the landed primitives
 -------------------------------
@@ -583,11 +599,9 @@ The OTA is drawn at schematic level in ``xschem/chopper_ota.sch`` from the
 kit's device symbols, and every size is entered there. The input pair works
 in weak inversion at about 2 uA a side. Each PMOS diode load drives a 1:4 copy
 in a wide-swing cascode, the inner copy M2c turns around in the NMOS 1:1
-mirror, and M2d sources into ``out``. The static-mode switches are in place:
-transmission gates S1a, S1b, S2a and S2b at the pair drains, the output steer
-to ``out1``, ``out2`` and ``vref``, and an inverter for each phase in each
-bank. The phase-3 pull-down, S3a and S3b, the ``cm`` and ``short`` switches
-and the ``vcg`` leg come with the chopping matrix and are not drawn yet.
+mirror, and M2d sources into ``out``. The switch matrix is described under
+Chopping matrix below. The static benches hold ``phi1`` high and ``phi2``,
+``phi3``, ``cm`` and ``short`` low, with the whole matrix in the netlist.
 
 .. list-table::
    :header-rows: 1
@@ -617,9 +631,12 @@ and the ``vcg`` leg come with the chopping matrix and are not drawn yet.
    * - ``vcm`` replica
      - 40/1 over 0.42/0.35
      - 1 uA, both gates on ``vcm``
+   * - ``vcg`` leg
+     - 80/1 over two units of 0.42/0.35, fed by two PMOS 2.1/4 copies
+     - 2 uA, one input device over half the tail, at the level of ``vcm``
    * - reference
      - 0.42/0.35 diode and three sinks, PMOS 2.1/4 diode and two copies
-     - the PMOS copies at L = 4 um keep the supply current within 21 to 32 uA
+     - the PMOS copies at L = 4 um keep the supply current within 23 to 33 uA
    * - ``vcp`` stack
      - 0.65/1.5 in triode under 8/1
      - sets the copies' VSD, 0.17 to 0.26 V
@@ -632,13 +649,13 @@ and the ``vcg`` leg come with the chopping matrix and are not drawn yet.
      - two natives 0.42/0.9 in series, gates joined
      - 1 uA
    * - compensation
-     - 44 units of cap_mim_m3_1, 6.5 by 6.5
-     - 3.89 pF from ``out`` to ``vss``
-   * - drain switches, output steer
-     - 4/0.35 and 20/0.35 gates, inverters 0.42/0.35 and 0.84/0.35
-     - the steer is resized with the chopping matrix
+     - 40 units of cap_mim_m3_1, 6.5 by 6.5
+     - 3.54 pF from ``out`` to ``vss``
+   * - switches
+     - see Chopping matrix
+     - 
 
-Run: ``signoff run signoff/chopper_ota.toml -j 6`` at commit 7dee85e, all on
+Run: ``signoff run signoff/chopper_ota.toml -j 6`` at commit ffdcf92, all on
 the schematic, 45 crossings a row (five corners, -40, 27 and 125 C, 1.1, 1.2
 and 1.5 V), the offset with 30 samples at tt and six crossings.
 
@@ -652,24 +669,24 @@ and 1.5 V), the offset with 30 samples at tt and six crossings.
      - Worst crossing
    * - ``ac.gain_db``
      - 50 dB (55)
-     - 58.1 to 63.8 dB
+     - 58.0 to 63.8 dB
      - ff, 125 C, 1.1 V
    * - ``ac.ugf_mhz``
      - 2 MHz (3)
-     - 3.38 to 6.62 MHz
-     - ss, 125 C, 1.1 V
+     - 3.17 to 6.46 MHz
+     - fs, 125 C, 1.1 V
    * - ``ac.pm_deg``
      - own, 50 degrees
-     - 53.7 to 63.6 degrees
-     - ff, 27 C, 1.5 V
+     - 53.7 to 62.6 degrees
+     - ff, -40 C, 1.5 V
    * - ``step.overshoot_pct``
      - own, 20 %
-     - 3.6 to 12.5 %
-     - fs, 125 C, 1.5 V (3.6 % at ss, -40 C, 1.1 V)
+     - 4.3 to 12.1 %
+     - ff, -40 C, 1.5 V (4.3 % at ss, -40 C, 1.1 V)
    * - ``op.idd_ua``
      - 70 uA (35)
-     - 21.8 to 32.5 uA
-     - fs, 125 C, 1.5 V
+     - 23.4 to 32.5 uA
+     - ff, 125 C, 1.5 V
    * - ``offset.vos_mv``
      - -12 to 12 mV (9)
      - -5.74 to 6.81 mV
@@ -730,7 +747,7 @@ Findings of the plan study and its review
      - The NMOS form needs compensation, and the diode-side PMOS cascode left
        saturation at ff and fs, 125 C.
      - serious
-     - 3.89 pF of MIM on ``out``, and ``vcpd``, a bias of the diode-side
+     - 3.54 pF of MIM on ``out``, and ``vcpd``, a bias of the diode-side
        cascodes' own. At fs, 125 C the diode has only 0.26 V of VSG, while
        its copies sit at 0.27 to 0.28 V of VSD and the cascode needs about
        0.1 V of VDSsat (an operating-point print of the schematic in a deck
@@ -746,18 +763,26 @@ Findings of the plan study and its review
      - serious
      - ``out`` is a port, and the static benches load it directly with 2 pF,
        with all switches in the netlist.
-     - ``tests/ota_gain.test``: at tt, 27 C, 1.2 V the UGF is 4.69 MHz
-       against 5.48 MHz from B gm1 / (2 pi C) with C = 2 pF + 3.89 pF
-       (-14.5 %, tolerance 15 %), and the gain 61.0 dB against 61.5 dB from
-       B gm1 Rout (gm1 = 51.2 uS, B = 3.96, Rout = 5.86 MOhm). About 6 % of
-       the UGF gap is the small-signal copy falling short of B, about 6 %
-       the roll-off of the transconductance by the UGF, and 3 % the 0.17 pF
-       of parasitics at ``out``.
+     - ``tests/ota_gain.test``: at tt, 27 C, 1.2 V the gain is 61.0 dB
+       against 61.5 dB from B gm1 Rout (gm1 = 51.2 uS, B = 3.96,
+       Rout = 5.86 MOhm). The UGF is 4.58 MHz against 5.83 MHz from
+       B gm1 / (2 pi C) with C = 2 pF + 3.54 pF, 21.5 % short against a 15 %
+       tolerance, which is the listed miss ``miss:ota-ugf-hand``. The output
+       steer puts 0.64 pF more on ``out`` (6.18 pF in a second simulation).
+       With that capacitance the hand value is 5.23 MHz (-12.3 %), the rest
+       being the small-signal copy short of B and the roll-off of the
+       transconductance by the UGF. Before the steer was resized the same
+       comparison read -14.5 % with 0.17 pF of parasitics.
    * - RV2
      - The injection nodes were not reachable under a layout fault.
      - serious
      - ``inj_pair``, ``inj_mirror`` and ``tail`` are ports of the schematic.
-     - The chopping bench, not built yet (``chopper_ota:spec:rejection``).
+       The chopping bench prints no rejection when A1 or either injection's
+       tone at ``out1`` is below 1 mV.
+     - ``tests/chop_bench.test`` puts each gated amplitude 3 % under and over
+       1 mV and moves the mirror source onto a node of its own, which prints
+       no rejection. The test that removes a label from the layout comes with
+       the planted faults (``unbuilt:fault_extra_cases``).
    * - RV3
      - The output window was checked with no output current.
      - moderate
@@ -879,6 +904,176 @@ and 10 % the copies in power, and 80 % of it is 1/f noise. The bench feeds
 860 nV/rtHz at 1 kHz from the reference devices. That matters wherever
 ``vcm`` or ``vcg`` drives the gates.
 
+Chopping matrix
+~~~~~~~~~~~~~~~
+
+In phase 1 M1a feeds branch A through S1a and M1b feeds branch B through
+S1b, and ``out`` is steered to ``out1``. In phase 2 S2a and S2b swap the
+drains and ``out`` goes to ``out2``. In phase 3 two NMOS switches pull the
+gates to ``vss``, so the pair is off, and ``out`` goes to ``vref``. S3a and
+S3b then put each pair drain on its own load and on the tail, so the tail
+current keeps both branches and both copies running and no node floats.
+When ``cm`` is high the gates sit on ``vcg``, a leg of its own at the level of
+``vcm``, and ``short`` joins ``inp`` to ``inn``. Every bank has its own
+inverter for each phase it uses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - Bank
+     - Devices (W/L in um)
+     - Node
+   * - drain swap S1a, S1b, S2a, S2b
+     - transmission gates, NMOS 4/0.35 with PMOS 4/0.35
+     - pair drains, 0.03 to 1.38 V over the record
+   * - S3a, S3b
+     - two transmission gates 4/0.35 each, drain to load and drain to tail
+     - branch nodes in phase 3
+   * - phase-3 pull-down
+     - NMOS 1/0.35 on each gate
+     - gates to ``vss``
+   * - ``cm``, ``short``
+     - transmission gates 4/0.35
+     - gates at ``vcg``
+   * - output steer
+     - transmission gates 80/0.35 NMOS and 120/0.35 PMOS, 20 and 30 fingers
+     - ``out``, within VDD/2 plus or minus 100 mV
+   * - inverters
+     - PMOS 1/1 with NMOS 0.42/0.35, and PMOS 4/1 with NMOS 2/0.35 for the
+       steer
+     - rails
+
+The bench (``xschem/tb_chop.sch``) runs three equal phases of a 1 ms cycle
+with gaps of 20 ns and edges of 2 ns. ``cm`` falls as phase 2 ends and rises
+10 ns after phase 3 has fallen, so it is never high with the pull-down.
+``short`` stays high. Each output has 33 kOhm in parallel with 6.8 nF to
+``vref`` = VDD/2. The first transient injects 150 nA peak at 250 Hz across
+M1a (``inj_pair`` to ``tail``), the second 600 nA across M2c (``inj_mirror``
+to ``vdd``). Each records 8 ms after 2 ms of settling. The amplitudes are
+read at 250 Hz from the linearised record over exactly two injection periods
+(eight chopping cycles). The extremes are read on the simulator's own time
+points, and those of ``out`` are read both with and without the gaps. No
+rejection is printed when A1 or either run's tone at ``out1`` is below 1 mV.
+
+Sizing changes made by the bench, each found with ``signoff sim`` on a
+changed copy of the netlist:
+
+- With a ``vcg`` leg of 1 uA (40/1 over one tail unit) the gates took about
+  0.3 us to return at phase 1, the pair stayed off, the loads rose and M2c
+  turned off, so the 600 nA source pulled ``inj_mirror`` to -0.32 V at ss,
+  -40 C, 1.1 V. At 2 uA (80/1 over two units) its lowest point is 0.55 V.
+  ``vcg`` still dips 378 to 502 mV when the gates return.
+- The inverters first used pfet_01v8_lvt at L = 0.35 um. With its gate on
+  ``vdd`` such a device leaks 1.33 uA per um at fs, 125 C, 1.5 V (0.36 at
+  L = 0.5 um and 0.054 at L = 1 um in a deck outside the project), and the
+  supply row reached 36.2 uA. With L = 1 um it is 32.45 uA at worst.
+- The plan study's steer of 64/0.35 and 96/0.35 read 16.1 kOhm at ss,
+  -40 C, 1.1 V with ``out`` at 0.55 V, over the 14 kOhm of BL1. At 80/0.35
+  and 120/0.35 it reads 12.9 kOhm. Both ends of the window read less, so the
+  window bench sweeps ``out`` over nine levels.
+- The larger steer puts 0.64 pF on ``out``, and the UGF fell to 3.02 MHz at
+  fs, 125 C, 1.1 V. The compensation went from 44 to 40 units, which gives
+  3.17 MHz and keeps the phase margin at 53.7 degrees (38 units gave 52.9).
+
+Run: ``signoff run signoff/chopper_ota.toml -j 6`` at commit ffdcf92, on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 22 38
+
+   * - Row
+     - Limit
+     - Range
+     - Worst
+   * - ``chop.rejection_db``, 20 crossings
+     - 30 dB
+     - 86.4 to 91.3 dB
+     - fs, 125 C, 1.1 V
+   * - ``chop.rejection_db``, 30 samples at tt
+     - own, 30 dB
+     - 59.5 to 99.8 dB
+     - sample 16 (A2 = 0.040 mV)
+   * - ``chop.excursion_mv``, 30 samples at tt
+     - own, 100 mV
+     - 19.7 to 48.9 mV
+     - sample 26 (20 crossings without mismatch: 18.6 to 34.9 mV)
+   * - ``chop.vcm_step_mv``, 20 crossings
+     - own, 10 mV
+     - 1.94 to 5.67 mV
+     - ff, 125 C, 1.5 V
+   * - ``chop.node_room_mv``, 20 crossings
+     - own, 0 mV
+     - 331 to 422 mV
+     - sf, -40 C, 1.1 V (``inj_pair`` at 0.031 V in a gap)
+   * - ``window.steer_kohm``, 45 crossings
+     - own, 14 kOhm
+     - 0.080 to 12.9 kOhm
+     - ss, -40 C, 1.1 V at 0.55 V
+
+Over the 20 crossings A1 reads 10.28 to 11.98 mV, A2 1.3 to 2.1 uV, the pair
+run's tone at ``out1`` 5.23 to 5.99 mV and the mirror run's 5.94 to
+6.06 mV. ``out`` reads 0.518 to 0.776 V with the gaps and from 0.521 V
+without them. M2c's drain stays within 0.55 and 1.42 V. Over the samples A1
+reads 9.42 to 12.95 mV, and ``out`` outside the gaps 0.562 to 0.650 V.
+
+A1 against the hand value. B i R times 2/3 through the load's pole at 250 Hz
+is 12.45 mV. At tt, 27 C, 1.2 V the bench reads 11.63 mV (-6.6 %), and
+``tests/chop_bench.test`` allows 15 %. In a DC deck outside the project at
+tt, -40 C, 1.1 V, with ``out1`` held at VDD/2, 150 nA across M1a moved the
+output current by 3.83 times its value and 600 nA across M2c by 0.964 times,
+so the small-signal copy and the NMOS mirror account for most of the gap. At
+fs, 125 C, 1.1 V A1 is 10.28 mV, because the diode-side cascode runs in
+triode there (PS2) and the diode's own output conductance lowers the
+small-signal copy to 3.53 in the same deck. The rejection is a ratio, and it
+does not move with B.
+
+The gmin check reran the bench at tt, 27 C, 1.2 V with gmin at 1e-11: A1
+moved from 11.6315 to 11.6314 mV (``tests/chop_bench.test``).
+
+Shorted switches (DR6), ``tclsh benches/studies/chop_shorts.tcl`` at commit
+ffdcf92, tt, 27 C, 1.2 V, each switch strapped by a 0 V source:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Strap
+     - A1 (mV)
+     - A2 (mV)
+     - Rejection
+     - Reading
+   * - none
+     - 11.63
+     - 0.0019
+     - 88.0 dB
+     -
+   * - ``out1`` switch
+     - 4.09
+     - 1.77
+     - 19.3 dB
+     - fails the row
+   * - S1a
+     - 5.80
+     - 0.021
+     - 60.8 dB
+     - passes, a miss of the rejection row to be listed with the faults
+   * - ``vref`` switch
+     - 1e-8
+     - 1e-8
+     - none
+     - no figure, because A1 is below 1 mV
+
+With S1a strapped the two loads are joined in phase 2, so A1 halves and the
+rejection still holds. With ``out`` strapped to ``vref`` the output current
+never reaches the loads.
+
+Times. One rejection transient of 10 ms takes 4.4 s on one core at tt, and
+the bench runs two. The sign-off run above took 260 s with six jobs on an
+eight-core machine. Its 50 chop runs (20 crossings and 30 samples, which the
+two mismatch rows share) take about 10 s each.
+
 Variants the layout will need
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -888,10 +1083,57 @@ with 16/1 cascodes on the copies and a 32/0.5 cascode on the diode (the mirror
 primitive draws one cascode width for every unit), the NMOS 1:1 mirror 18/3
 with 20/0.9 natives, a 1:1:1:1 NMOS mirror of 0.42/0.35 and a 1:1:1 PMOS
 mirror of 2.1/4, the stacks of the ``vcm`` replica, the native bias and the
-PMOS cascode bias and of the ``vcpd`` servo, a 44-unit MIM array without dummies, and the
-switch banks.
+PMOS cascode bias, of the ``vcpd`` servo and of the ``vcg`` leg, a 40-unit
+MIM array without dummies, and the switch banks of the table under Chopping
+matrix.
 
-The whole run took about two minutes with six jobs on an eight-core machine.
-``.ci/run`` at commit 863ca81, on a clean clone limited to two cores
-(``taskset -c 0,1``), took 804 s for the build, the own tests and both
-sign-off runs.
+Review of the block layout plan
+-------------------------------
+
+A review of the plan's block layout, switch banks and offset row found four
+serious faults. The plan was fixed, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - BL1
+     - The output steer's drop was left out of the output window. A 20/0.35
+       gate read 63 kOhm at 0.55 V at ss, -40 C, 1.1 V, which puts ``out``
+       about 180 mV from ``vref`` for a die at the offset budget.
+     - serious
+     - The steer's on-resistance stays below about 14 kOhm at every
+       crossing, and ``out`` outside the gaps is held to the window at
+       every mismatch sample.
+     - The rows ``steer_resistance`` (12.9 kOhm at worst, 80/0.35 with
+       120/0.35) and ``output_excursion`` (48.9 mV at worst of 30 samples),
+       met on the schematic (Chopping matrix).
+   * - BL2
+     - The ``cm`` switches tied the gates to ``vcm``. The two 80/1 gates take
+       0.24 pC from ``vss``, and a step below 10 mV would need about 24 pF on
+       ``vcm``.
+     - serious
+     - The gates have their own leg ``vcg`` at the level of ``vcm``, and
+       ``vcm`` carries DC bias only.
+     - The row ``vcm_step``, 5.67 mV at worst over the 20 extreme crossings
+       with ``vcg`` at 2 uA (Chopping matrix).
+   * - BL3
+     - The guard-ring rule check could not pass the clean block, so neither
+       deleted-ring fault could be caught.
+     - serious
+     - On a block the check takes the expected gate count from the
+       schematics of the placed variants.
+     - Not built yet, listed as ``unbuilt:chopper_ota`` and
+       ``unbuilt:fault_deleted_ring``.
+   * - BL4
+     - The block's copy-ratio row cannot be read on the extraction.
+     - serious
+     - The row runs on the schematic only, and both copies mis-sized is a
+       fault against ``lvs``.
+     - Not built yet, listed as ``unbuilt:fault_extra_cases``. The row
+       ``steer_resistance`` reads the schematic's devices in the same way.
