@@ -79,7 +79,7 @@ test gmin-a1 "gmin times 10 moves A1 by less than 1 %" -body {
     expr {$change < 0.01 ? "ok" : "A1 moved [format %.2f [expr {100 * $change}]] %"}
 } -result ok
 
-# greatest and least of the printed extremes
+# greatest and least of the printed extremes, at the 1.2 V that run_deck sets
 proc greatest {values} {tcl::mathfunc::max {*}$values}
 proc least {values} {tcl::mathfunc::min {*}$values}
 

@@ -8,11 +8,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests bench_run.tcl]
 set work [makeDirectory ota_bench_runs]
 
-proc run_bench {bench replacements} {
-    run_deck $::root $::work $bench chopper_ota $replacements ""
-}
-
-proc run_bench_extra {bench replacements extra} {
+proc run_bench {bench replacements {extra ""}} {
     run_deck $::root $::work $bench chopper_ota $replacements $extra
 }
 
@@ -73,7 +69,7 @@ test steer-second "the steer figure matches the drop of 100 nA through the gate"
         "alter Vforce dc = $level" "alter Vdiff dc = 0" "op" "set drop0 = \$&v(out1)" \
         "alter Itest dc = 1e-7" "op" "set drop1 = \$&v(out1)" \
         "let steer_check_kohm = (\$drop1 - \$drop0) / 1e-7 / 1000" "print steer_check_kohm"] \n]
-    set figures [run_bench_extra window \
+    set figures [run_bench window \
         [list "Vforce out 0 {vdd/2}" "Vforce out 0 {vdd/2}\nItest 0 out1 dc 0"] $probe]
     set ratio [expr {[figure $figures steer_check_kohm] / [figure $window steer_kohm]}]
     expr {abs($ratio - 1) < 0.03 ? "ok" : "ratio $ratio"}
