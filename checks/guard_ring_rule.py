@@ -127,13 +127,14 @@ class Ring:
         return 2 * high * self.dbu
 
     # We close the ring (size up, then back down) rather than only grow it, so
-    # its inner edge stays put and cannot swallow the diffusion. A closing
-    # wider than the ring's inside fills the hole, so the test is that the
-    # diffusion lies within the outline of the closed ring, which only grows
-    # with the sizing and keeps the binary search sound.
+    # its inner edge stays put and cannot swallow the diffusion. The outline is
+    # taken before sizing back down, because a gap cut across a corner is
+    # bridged by the grown ring but opens onto the outside again when the
+    # bridge shrinks. The outline of the closed ring only grows with the
+    # sizing, which keeps the binary search sound.
     def closes(self, diffusion, size):
         if size not in self.closings:
-            self.closings[size] = self.region.sized(size).sized(-size).hulls()
+            self.closings[size] = self.region.sized(size).hulls().sized(-size)
         return (diffusion - self.closings[size]).is_empty()
 
     # A lone ring is probed at the middle of its bounding box, which the

@@ -60,6 +60,12 @@ test rule-gap-pmos "a gap of 0.3 um in an n+ ring" -body {
     measured pmos_gap 0.3
 } -result ok
 
+# A gap cut across a corner reads the larger of its x and y offsets, which is
+# the width that closing it takes with square corners.
+test rule-gap-corner "an NMOS whose p+ ring is cut across a corner, 0.2 um both ways" -body {
+    measured nmos_corner_gap 0.2
+} -result ok
+
 # missing and wrong rings
 test rule-no-ring "an NMOS with no ring" -body {
     rule nmos_no_ring
@@ -141,6 +147,18 @@ test rule-lone-both-types "a closed p+ ring and an n+ ring with a gap of 0.3 um"
     rule lone_p_and_n
 } -result "exit 1\nn+ tap at 5.5, 0.3 um: ring gap 0.3 um
 FAIL guard_ring_rule lone_p_and_n: 0 devices, 1 p+ ring, 1 n+ ring, 1 failing, widest gap 0.3 um"
+test rule-lone-corner "a ring alone cut across a corner, 0.15 um both ways" -body {
+    measured lone_corner_gap 0.15
+} -result ok
+test rule-lone-n-corner "an n+ ring alone cut across a corner, 0.15 um both ways" -body {
+    measured lone_n_corner_gap 0.15
+} -result ok
+test rule-lone-corner-wide-up "a corner gap of 0.15 um across and 0.3 um up" -body {
+    measured lone_corner_wide_up 0.3
+} -result ok
+test rule-lone-corner-wide-across "a corner gap of 0.3 um across and 0.15 um up" -body {
+    measured lone_corner_wide_across 0.3
+} -result ok
 
 # Each piece is closed on its own, so a ring cut twice reads as two pieces
 # that form no ring rather than as its two gaps.

@@ -80,6 +80,25 @@ def ring(case, kind, x, y, gap=0.0, well=None, width=1.0, height=0.6):
         case.grown(NWELL, ox0, oy0, ox1, oy1, WELL_MARGIN)
 
 
+# Tap ring with outside corners x0, y0 and x1, y1 whose lower left corner is
+# cut: the lower side starts "across" right of the corner and the left side
+# "up" above it, so the gap is offset by across - width along x and by
+# up - width along y.
+def corner_ring(case, kind, x0, y0, x1, y1, across, up, width):
+    sides = [
+        (x0 + across, y0, x1, y0 + width),
+        (x0, y0 + up, x0 + width, y1),
+        (x0, y1 - width, x1, y1),
+        (x1 - width, y0, x1, y1),
+    ]
+    implant = PSDM if kind == "p" else NSDM
+    for side in sides:
+        case.rect(TAP, *side)
+        case.grown(implant, *side, IMPLANT_MARGIN)
+    if kind == "n":
+        case.grown(NWELL, x0, y0, x1, y1, WELL_MARGIN)
+
+
 def cases():
     drawn = []
 
@@ -148,6 +167,19 @@ def cases():
                  (1.6, -0.94, 1.94, 1.54), (0.505, -0.94, 1.6, -0.6), (0.505, 1.2, 1.6, 1.54)):
         halves.rect(TAP, *side)
         halves.grown(PSDM, *side, IMPLANT_MARGIN)
+
+    # lone rings 10 by 8 um and 0.3 um wide with a gap across the lower left
+    # corner: offsets of 0.15 um both ways, and 0.15 and 0.3 um in both orders
+    for name, kind, across, up in (("lone_corner_gap", "p", 0.45, 0.45),
+                                   ("lone_n_corner_gap", "n", 0.45, 0.45),
+                                   ("lone_corner_wide_up", "p", 0.45, 0.6),
+                                   ("lone_corner_wide_across", "p", 0.6, 0.45)):
+        corner_ring(case(name), kind, 0, 0, 10, 8, across, up, 0.3)
+
+    # an NMOS whose ring is cut across a corner, 0.2 um both ways
+    cornered = case("nmos_corner_gap")
+    transistor(cornered, "n", 0, 0)
+    corner_ring(cornered, "p", -0.94, -0.94, 1.94, 1.54, 0.54, 0.54, RING_WIDTH)
 
     # an n+ ring with no n-well, a p+ tap strip, and a MIM plate without tap
     ring(case("lone_n_no_well"), "n", 0, 0, well="none")
