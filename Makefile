@@ -14,11 +14,11 @@ BENCHES := $(patsubst xschem/tb_%.sch,build/benches/%.spice,$(wildcard xschem/tb
 BLOCKS := chopper_ota
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all views layout schematics blocks benches rings ring-rule signoff test unit clean
+.PHONY: all views layout outlines schematics blocks benches rings ring-rule signoff test unit clean
 
 all: views rings signoff
 
-views: layout schematics blocks benches
+views: layout outlines schematics blocks benches
 
 # layouts
 layout: build/gds/.done
@@ -29,6 +29,11 @@ build/gds/.done: $(GENERATORS)
 	    || { grep -E '^(error|  )' build/layout.log; exit 1; }
 	@grep -E '^wrote' build/layout.log
 	@touch $@
+
+# outline of every cell, compared by signoff with the committed prims/outlines.txt
+outlines: build/outlines.txt
+build/outlines.txt: build/gds/.done prims/write_outlines.tcl prims/outline.py
+	tclsh prims/write_outlines.tcl build/gds $@
 
 # schematics, written from the variant table alone
 schematics: build/spice/.done
@@ -62,10 +67,14 @@ rings: layout
 ring-rule: layout schematics
 	tclsh checks/run_guard_ring_rule.tcl build
 
+# signoff only notes a missed stretch row, so pending_stretch requires its row
+# in signoff/pending
 signoff: views
 	@status=0; \
 	signoff run signoff/prims.toml -j $(JOBS) || status=1; \
 	signoff run signoff/chopper_ota.toml -j $(JOBS) || status=1; \
+	tclsh checks/pending_stretch.tcl signoff/pending \
+	    build/signoff/prims/report.json build/signoff/chopper_ota/report.json || status=1; \
 	exit $$status
 
 # The bench tests need the decks and schematics in build/, and the ring tests

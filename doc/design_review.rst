@@ -592,6 +592,67 @@ change of the plan, and no limit was eased.
        sigma of the load against Pelgrom in ``tests/copy_mismatch.test``,
        and the sense of the percent figure in ``tests/benches.test``.
 
+Review of main at 9fd214f
+-------------------------
+
+A second review of the landed work found three more gaps, in what the
+pending list holds and in what our checks see. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - LP5
+     - The stretch row ``input_noise_1k`` is missed on the schematic (62.9
+       to 98.2 nV/rtHz over the five corners, at most 50), but only a note
+       of signoff's output said so, and ``signoff/pending`` did not name
+       it. signoff takes a pending row under a stretch row as stale and
+       fails the run, unless the reason starts with ``tool:``.
+     - moderate
+     - The row ``chopper_ota:spec:input_noise_1k`` stands in the list with
+       a ``tool:`` reason, its figures at tt and ss and each group's share.
+       ``checks/pending_stretch.tcl`` runs after every sign-off run in
+       ``make signoff`` and fails when a missed stretch row has no pending
+       row, or a row that does not quote the run's worst figure and where
+       it fell. The modulator's unmeasured stretch row is listed as
+       ``sdm1:spec:sqnr``.
+     - ``tests/pending_stretch.test`` (a row listed, unlisted, with its
+       figure moved by one digit or at another corner, two missed rows
+       each listed alone and both, a stale row, a garbled, partial or
+       missing report and a missing list).
+   * - LP6
+     - A lone ring with a gap across a corner (0.15 um both ways) failed
+       but read a widest gap over 5 um. Sizing a ring up and back down
+       never bridges such a gap, because it opens onto the outside as soon
+       as the bridge shrinks. A transistor's ring had the same blind spot.
+     - minor
+     - The ring's outline is filled before it is sized back down, so a gap
+       across a corner reads the larger of its x and y offsets. Gaps in a
+       side read as before.
+     - ``tests/guard_ring_rule.test``: lone rings with corner gaps of 0.15
+       um (p+ and n+) and of 0.15 and 0.3 um in both orders, and an NMOS
+       with a 0.2 um corner gap. Every built cell still passes
+       ``make ring-rule``.
+   * - LP7
+     - A draw of 12 small drawing faults (seed 20261224) left four that
+       change the GDS and pass the layout build, DRC, LVS and the rule
+       check: a longer via reach in the mirror, a 0.135 um gate endcap, a
+       0.22 um well enclosure and a 0.085 um local interconnect extension.
+       The well change moves the outline of every n-well cell, on which a
+       block's floor plan relies.
+     - moderate
+     - The outline of every cell is a committed table,
+       ``prims/outlines.txt``, which signoff's ``rebuilt`` check compares
+       with the one just built. The other three stay inside the outline and
+       are listed as ``miss:mutation-draw-20261224``.
+     - The fault ``well_enclosure`` in ``signoff/prims.toml``, which must
+       fail ``rebuilt``, and ``tests/outlines.test`` against sizes by hand.
+
 Schematic of the NMOS form
 --------------------------
 

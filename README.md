@@ -38,18 +38,22 @@ one of the cell's ports,
 a MIM unit outside 2 to 30 um, a MIM group off the array's centre)
 stops the generator with an error that names
 the parameter, before anything is drawn. `doc/prims.md` describes each
-primitive and its characterisation.
+primitive and its characterisation. `prims/outlines.txt` lists the bounding
+box of every variant's GDS for placement. `make outlines` writes it anew,
+and sign-off requires the committed copy to equal the one just built.
 
 ## Tools
 
-The build needs Magic, Netgen, xschem, ngspice, KLayout, tclsh, GNU make,
+The build needs Magic, Netgen, xschem, ngspice, KLayout, tclsh with tcllib, GNU make,
 patch, a Python with KLayout's `klayout` module (`$PYTHON_EXE`, else
 `python3`) and the sky130A kit under `$PDK_ROOT`. Sign-off needs `signoff`,
 the project's sign-off command, which runs DRC, LVS, extraction and the
 benches on the extracted netlists. Only its last line `SIGNOFF PASS` means
 signed off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`, which also lists every part of the specification that is
-not built yet.
+not built yet. signoff only notes a missed stretch row, so `make signoff`
+then runs `checks/pending_stretch.tcl`, which requires each such row in
+`signoff/pending` with the run's worst figure.
 
 ## Use
 
@@ -63,9 +67,9 @@ Nothing under `build/` is committed.
 
 | Folder | Contents |
 |---|---|
-| `prims/` | generators, drawing helpers, the variant table and the schematic writer |
+| `prims/` | generators, drawing helpers, the variant table, the schematic writer and the outline table with its writer |
 | `xschem/` | symbols, the OTA's schematic, testbench schematics and the xschemrc that loads the kit's |
-| `checks/` | our own checks (`ring_net.tcl` checks a lone guard ring's net, `guard_ring_rule.py` requires every transistor to sit in a closed tap ring of its own type, and every ring of a cell without transistors to be closed) |
+| `checks/` | our own checks (`ring_net.tcl` checks a lone guard ring's net, `guard_ring_rule.py` requires every transistor to sit in a closed tap ring of its own type, and every ring of a cell without transistors to be closed, `pending_stretch.tcl` requires every missed stretch row of a sign-off run in `signoff/pending`) |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `benches/studies/` | study decks and scripts outside the sign-off run, with their commands in `doc/design_review.rst` |
 | `tests/` | tcltest files, `cases/` for inputs we write, `fixtures/` for files from elsewhere |

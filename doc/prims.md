@@ -225,10 +225,14 @@ A gate is poly over diffusion. It is an NMOS when it lies outside the n-well
 under nsdm, and a PMOS when it lies in the n-well under psdm, and any other
 gate fails the check. A device passes when the whole diffusion that holds
 its gate lies in a hole of one merged ring of its type. Otherwise we close
-the ring (size it up and back down in 1 nm steps) until it cuts the
-diffusion off from the outside, and report twice that sizing as the gap.
-The figure is never below the drawn gap and at most 0.002 um above it, and a
-gap past 5 um is reported as no ring. The limit is a closed ring, so a gap
+the ring (size it up, fill its outline and size it back down, in 1 nm steps)
+until it cuts the diffusion off from the outside, and report twice that
+sizing as the gap. The outline is filled before the ring shrinks back,
+because a gap cut across a corner opens onto the outside again as soon as
+the bridge shrinks. Sizing keeps square corners, so a gap in a side reads
+its width and a gap across a corner reads the larger of its x and y
+offsets. The figure is never below the drawn gap and at most 0.002 um above
+it, and a gap past 5 um is reported as no ring. The limit is a closed ring, so a gap
 of one 5 nm grid step already fails. The check prints a line for each
 failing device with its type and gate location, then a PASS or FAIL line
 with the device count and the widest gap. It also counts the transistors in
@@ -277,6 +281,11 @@ a closed ring and a ring with a 5 nm gap of each type, gaps of 4.995 and
 5.005 um, two rings with gaps of 0.3 and 0.8 um in both orders, a closed p+
 ring beside an n+ ring with a gap, a tap strip, an n+ ring without its
 n-well and a MIM plate, alone and against a schematic with one transistor.
+Rings of 10 by 8 um and 0.3 um wide with a gap across a corner read 0.15 um
+for offsets of 0.15 um both ways (p+ and n+), and 0.3 um for offsets of 0.15
+and 0.3 um in both orders. An NMOS whose ring is cut across a corner by
+0.2 um both ways reads 0.2 um. Before the outline was filled first, each of
+these read as no ring (a widest gap over 5 um), which still failed.
 Note that a lone ring cut in two places fails, but each of its two pieces
 reads as no ring rather than as its gap, because each piece is closed on
 its own. A ring whose inside is narrower than its gap, or whose middle lies
@@ -286,8 +295,32 @@ The check does not see whether a ring is contacted or on the right net, or
 whether an n+ ring shares the n-well of the PMOS it encloses, which are left
 to LVS and `make rings`. One large ring around several devices passes, and
 an NMOS drawn where the schematic has a PMOS passes the count, because the
-count is a total. Sizing keeps square corners, so a diagonal gap at a corner
-is read as its larger x or y offset.
+count is a total.
+
+## Outline table
+
+`prims/outlines.txt` lists the bounding box of every variant's GDS over
+every layer, in the order of the variant table, so that a block's placement
+can read where each cell's edges lie. `make outlines` writes it into
+`build/outlines.txt` with `prims/write_outlines.tcl`, which reads each GDS
+with KLayout through `prims/outline.py`, and the committed copy is that file.
+The `[[rebuilt]]` entry of `signoff/prims.toml` requires the two to be
+equal, so a change that moves any cell's outline must come with a new copy.
+
+Legal growth inside a cell passes DRC, LVS and the guard-ring rule check,
+so this table is what sees it at the edge. The planted fault
+`tests/faults/well_enclosure.patch` draws the n-well 0.22 um past every n+
+ring instead of 0.18 um. Every n-well cell then grows by 0.04 um on each side
+(for example `guard_ring_n_6x4` from -0.52 to -0.56 um), and the fault
+`well_enclosure` requires `rebuilt` to fail. Growth that stays inside the
+outline, such as a longer gate endcap, is not seen.
+
+`tests/outlines.test` compares the table with sizes by hand: a drawn NMOS
+case with its p+ ring and implant, and the two lone rings (ring 0.34 um
+around 6 by 4 um, plus 0.125 um of implant past the p+ ring and 0.18 um of
+n-well past the n+ ring). A missing, garbled or empty GDS, a file with two
+top cells and a cell's GDS that holds another cell each stop the writer,
+and it then leaves no table.
 
 ## Characterisation of the pairs
 
