@@ -32,7 +32,7 @@ build/gds/.done: $(GENERATORS)
 
 # outline of every cell, compared by signoff with the committed prims/outlines.txt
 outlines: build/outlines.txt
-build/outlines.txt: build/gds/.done prims/write_outlines.tcl prims/outline.py
+build/outlines.txt: build/gds/.done prims/write_outlines.tcl prims/outline.py checks/guard_ring_rule.py
 	tclsh prims/write_outlines.tcl build/gds $@
 
 # schematics, written from the variant table alone

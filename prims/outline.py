@@ -4,26 +4,18 @@
 import os
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "checks"))
+
+from guard_ring_rule import CheckError, read_top
 
 
 def outline(path):
-    if not os.path.isfile(path):
-        raise ValueError(f"no GDS at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise ValueError(f"{path} is not readable by KLayout: {error}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise ValueError(f"{path} must have exactly one top cell, has {names}")
-    box = tops[0].dbbox()
+    layout, top = read_top(path)
+    box = top.dbbox()
     if box.empty():
-        raise ValueError(f"{path} has nothing drawn in {tops[0].name}")
+        raise CheckError(f"{path} has nothing drawn in {top.name}")
     corners = (box.left, box.bottom, box.right, box.top)
-    return tops[0].name + "".join(f" {value:.3f}" for value in corners)
+    return top.name + "".join(f" {value:.3f}" for value in corners)
 
 
 def main():
@@ -34,7 +26,7 @@ def main():
     for path in sys.argv[1:]:
         try:
             lines.append(outline(path))
-        except ValueError as error:
+        except CheckError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
     print("\n".join(lines))
