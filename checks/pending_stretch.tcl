@@ -1,8 +1,9 @@
 # Stretch rows that a sign-off run missed must stand in signoff/pending. signoff
 # only notes a missed stretch row, and a pending row under one needs a 'tool:'
-# reason, because signoff takes such a row as stale. So the row NAME:spec:ROW
-# must exist and quote the run's worst figure and where it fell ("98.2
-# nV/rtHz at ss"), which keeps the reason in step with the figure.
+# reason, because signoff takes such a row as stale (and then says so in a
+# note). So the row NAME:spec:ROW must exist and quote the run's worst figure
+# and where it fell ("98.2 nV/rtHz at ss"), which keeps the reason in step
+# with the figure. signoff's stale note on any other row fails.
 #
 # usage: tclsh checks/pending_stretch.tcl PENDING REPORT.json ...
 
@@ -51,13 +52,15 @@ proc judge {report rows passes} {
     upvar $passes passed
     set name [dict get $report name]
     set problems {}
+    set missed {}
+    set stale {}
     dict for {check body} [dict get $report checks] {
         if {[catch {dict exists $body notes} has] || !$has} {
             continue
         }
         foreach note [dict get $body notes] {
             if {[regexp {^nothing fails under the pending row (\S+)} $note -> key]} {
-                lappend problems "pending row $key is stale: $note"
+                dict set stale $key $note
                 continue
             }
             if {![string match "stretch row *, missed*" $note]} {
@@ -70,6 +73,7 @@ proc judge {report rows passes} {
             }
             set figure [join [concat [quoted $value] $unit] " "]
             set key $name:spec:$row
+            lappend missed $key
             if {![dict exists $rows $key]} {
                 lappend problems "stretch row $row missed at $figure at $where, and no pending row $key"
             } elseif {[string first "$figure at $where" [dict get $rows $key]] < 0} {
@@ -77,6 +81,11 @@ proc judge {report rows passes} {
             } else {
                 lappend passed "$key: $figure at $where"
             }
+        }
+    }
+    dict for {key note} $stale {
+        if {$key ni $missed} {
+            lappend problems "pending row $key is stale: $note"
         }
     }
     return $problems

@@ -47,7 +47,11 @@ test stretch-two-listed "both rows listed" -body {
 test stretch-none "a report with no missed row, beside one with a listed row" -body {
     verdict pending_listed none.json missed_one.json
 } -result {0 {PASS pending_stretch prims: 0 missed stretch rows listed} {PASS pending_stretch chopper_ota: 1 missed stretch row listed} {pending_stretch: 2 passed, 0 failed}}
-test stretch-stale "signoff notes that nothing fails under a row" -body {
+# signoff notes its own stale reading of the row that this check requires
+test stretch-tool-row "a missed row whose tool: row signoff notes as stale" -body {
+    verdict pending_listed missed_tool_row.json
+} -result {0 {PASS pending_stretch chopper_ota: 1 missed stretch row listed} {pending_stretch: 1 passed, 0 failed}}
+test stretch-stale "signoff notes that nothing fails under a row that is no missed stretch row" -body {
     verdict pending_listed stale.json
 } -match glob -result {1 {FAIL pending_stretch chopper_ota: pending row chopper_ota:spec:input_noise_1k is stale: nothing fails *} {pending_stretch: 0 passed, 1 failed}}
 
