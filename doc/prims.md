@@ -311,8 +311,10 @@ Legal growth inside a cell passes DRC, LVS and the guard-ring rule check,
 so this table is what sees it at the edge. The planted fault
 `tests/faults/well_enclosure.patch` draws the n-well 0.22 um past every n+
 ring instead of 0.18 um. Every n-well cell then grows by 0.04 um on each side
-(for example `guard_ring_n_6x4` from -0.52 to -0.56 um), and the fault
-`well_enclosure` requires `rebuilt` to fail. Growth that stays inside the
+(the layout build and `prims/write_outlines.tcl` on a copy of commit 9fd214f
+with the patch moved `guard_ring_n_6x4` from -0.52 to -0.56 um and the five
+PMOS cells alike, and no other cell), and the fault `well_enclosure`
+requires `rebuilt` to fail. Growth that stays inside the
 outline, such as a longer gate endcap, is not seen.
 
 `tests/outlines.test` compares the table with sizes by hand: a drawn NMOS
