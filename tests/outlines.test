@@ -19,6 +19,9 @@ set cases [file join $work cases]
 set drawn [run $python [file join $root tests cases ring_rule_cases.py] $cases]
 
 proc outline {name} {
+    if {$::drawn ne {0 {}}} {
+        return "cases not drawn: $::drawn"
+    }
     run $::python [file join $::root prims outline.py] [file join $::cases $name.gds]
 }
 
