@@ -54,6 +54,7 @@ if {[catch {
     source [file join $here diffpair.tcl]
     source [file join $here mirror.tcl]
     source [file join $here mim_array.tcl]
+    source [file join $here chopper.tcl]
     file mkdir $out
     build $out $wanted
 } failed]} {

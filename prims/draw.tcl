@@ -346,19 +346,26 @@ proc prims::via1_at {x y} {
         [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Metal1 spine at x over the global y of each of a net's tracks, with the pin
-proc prims::spine {net x ys} {
+# Metal1 spine at x over the global y of each of a net's tracks, with the
+# pin, or a plain label on a net inside the cell
+proc prims::spine {net x ys {internal 0}} {
     set half [expr {[rule spine] / 2.0}]
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - $half}]
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + $half}]
     rect metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+    if {$internal} {
+        box values [grid [expr {$x - $half}]] [grid $y0] [grid [expr {$x + $half}]] [grid $y1]
+        label $net c metal1
+        return
+    }
     pin $net metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }
 
 # A metal1 spine a net from x on, one pitch apart, each joined by metal2 to
 # its net's taps ({y x ...} in global um, a track a y from its leftmost
-# tap). Returns the right edge of the last spine.
-proc prims::spines {x nets taps} {
+# tap). Nets listed in internal get a label and no pin. Returns the right
+# edge of the last spine.
+proc prims::spines {x nets taps {internal {}}} {
     set via_reach [expr {[rule via] / 2.0 + 0.085}]
     set half [expr {[rule spine] / 2.0}]
     foreach net $nets {
@@ -374,7 +381,7 @@ proc prims::spines {x nets taps} {
             via1_at $x $y
             lappend ys $y
         }
-        spine $net $x $ys
+        spine $net $x $ys [expr {$net in $internal}]
         set x [expr {$x + [rule spine_pitch]}]
     }
     return [expr {$x - [rule spine_pitch] + $half}]

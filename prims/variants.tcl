@@ -38,3 +38,13 @@ variant mim_2x2_w5_l5               mim_array   {w 5 l 5 rows 2 columns 2 patter
 variant mim_4x4_ab_w5_l5            mim_array   {w 5 l 5 rows 4 columns 4 pattern {ABAB BABA BABA ABAB}}
 variant mim_6x6_w6p5_l6p5           mim_array   {w 6.5 l 6.5 rows 6 columns 6 pattern one}
 variant mim_4x6_w6p5_l6p5           mim_array   {w 6.5 l 6.5 rows 4 columns 6 pattern one}
+
+# OTA switch banks at the chopped schematic's sizes. The transmission gates
+# take their complement from 1/1 PMOS over 0.42/0.35 NMOS inverters, the
+# steer's wide gates from 4/1 over 2/0.35.
+variant chopper_swap_tg_w4_l0p35    chopper     {mode cross type tg n_w 4 n_l 0.35 n_fingers 1 p_w 4 p_l 0.35 p_fingers 1 inv_n_w 0.42 inv_n_l 0.35 inv_p_w 1 inv_p_l 1}
+variant chopper_steer3_tg_n80_p120_l0p35 chopper {mode steer outputs 3 type tg n_w 4 n_l 0.35 n_fingers 20 p_w 4 p_l 0.35 p_fingers 30 inv_n_w 2 inv_n_l 0.35 inv_p_w 4 inv_p_l 1}
+variant chopper_pulldown_n_w1_l0p35 chopper     {mode single switches {{g1 vss phi} {g2 vss phi}} type nmos n_w 1 n_l 0.35 n_fingers 1}
+variant chopper_s3_tg_w4_l0p35      chopper     {mode single switches {{l1 d1 phi} {d1 t phi} {l2 d2 phi} {d2 t phi}} type tg n_w 4 n_l 0.35 n_fingers 1 p_w 4 p_l 0.35 p_fingers 1 inv_n_w 0.42 inv_n_l 0.35 inv_p_w 1 inv_p_l 1}
+variant chopper_cm_tg_w4_l0p35      chopper     {mode single switches {{g1 c phi} {g2 c phi}} type tg n_w 4 n_l 0.35 n_fingers 1 p_w 4 p_l 0.35 p_fingers 1 inv_n_w 0.42 inv_n_l 0.35 inv_p_w 1 inv_p_l 1}
+variant chopper_short_tg_w4_l0p35   chopper     {mode single switches {{a b phi}} type tg n_w 4 n_l 0.35 n_fingers 1 p_w 4 p_l 0.35 p_fingers 1 inv_n_w 0.42 inv_n_l 0.35 inv_p_w 1 inv_p_l 1}

@@ -9,6 +9,7 @@ source [file join $here guard_ring.tcl]
 source [file join $here diffpair.tcl]
 source [file join $here mirror.tcl]
 source [file join $here mim_array.tcl]
+source [file join $here chopper.tcl]
 
 namespace eval spice {}
 
@@ -93,6 +94,24 @@ proc spice::mim_array {cell parameters} {
         for {set i 1} {$i <= [mim_array::units $grid $group]} {incr i} {
             lappend lines [format "XC%s_%d %s bottom sky130_fd_pr__cap_mim_m3_1 W=%s L=%s" \
                 $group $i $top $w $l]
+        }
+    }
+    lappend lines ".ends"
+    return $lines
+}
+
+# Every finger of every switch and inverter is a device, NMOS bulks on vss
+# and PMOS bulks on vdd
+proc spice::chopper {cell parameters} {
+    set parameters [chopper::check $parameters]
+    set lines [list ".subckt $cell [join [chopper::ports $parameters]]"]
+    foreach side {n p} bulk {vss vdd} {
+        foreach device [chopper::devices $parameters $side] {
+            lassign $device name model w l fingers gate regions
+            for {set i 1} {$i <= $fingers} {incr i} {
+                lappend lines [device_line M${name}_$i [lindex $regions [expr {$i - 1}]] $gate \
+                    [lindex $regions $i] $bulk $model $w $l]
+            }
         }
     }
     lappend lines ".ends"

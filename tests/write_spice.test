@@ -74,6 +74,50 @@ test writer-gate-input "the tail: four units with the gate a port" \
         list $ports [count {^XMOUT1_\d+ out1 g s vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35$} $text] \
              [count {^XMD\d+ s vss s vss } $text]
     } -result {{out1 g s vss} 4 2}
+
+# chopper switch banks
+
+test writer-swap-ports "the input swap's ports" \
+    -body {regexp -line {^\.subckt \S+ (.*)$} [netlist chopper_swap_tg_w4_l0p35] -> ports; set ports} \
+    -result {a1 b1 a2 b2 phi1 phi2 vdd vss}
+test writer-swap-gates "the swap's gates: phi1 on a1-b1 and a2-b2, phi2 across" \
+    -body {
+        set text [netlist chopper_swap_tg_w4_l0p35]
+        list [count {^XMS[12]N_1 (a1 phi1 b1|a2 phi1 b2) vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35$} $text] \
+             [count {^XMS[34]N_1 (a1 phi2 b2|a2 phi2 b1) vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35$} $text] \
+             [count {^XMS[12]P_1 (a1 phi1_b b1|a2 phi1_b b2) vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35$} $text] \
+             [count {^XMS[34]P_1 (a1 phi2_b b2|a2 phi2_b b1) vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35$} $text] \
+             [count {^X} $text]
+    } -result {2 2 2 2 12}
+test writer-steer-ports "the output steer's ports" \
+    -body {regexp -line {^\.subckt \S+ (.*)$} [netlist chopper_steer3_tg_n80_p120_l0p35] -> ports; set ports} \
+    -result {in out1 out2 out3 phi1 phi2 phi3 vdd vss}
+test writer-steer-fingers "each steer switch: 20 NMOS fingers on the phase, 30 PMOS on its complement" \
+    -body {
+        set text [netlist chopper_steer3_tg_n80_p120_l0p35]
+        set counts {}
+        foreach i {1 2 3} {
+            lappend counts \
+                [count "^XMS${i}N_\\d+ (in phi$i out$i|out$i phi$i in) vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35\$" $text] \
+                [count "^XMS${i}P_\\d+ (in phi${i}_b out$i|out$i phi${i}_b in) vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35\$" $text]
+        }
+        lappend counts [count {^X} $text]
+    } -result {20 30 20 30 20 30 156}
+test writer-steer-inverters "the steer's inverters drive phiN_b from the rails" \
+    -body {
+        set text [netlist chopper_steer3_tg_n80_p120_l0p35]
+        list [count {^XMI_PHI(\d)N_1 phi(\d)_b phi\2 vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35$} $text] \
+             [count {^XMI_PHI(\d)P_1 phi(\d)_b phi\2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1$} $text] \
+             [count {^XMI_} $text]
+    } -result {3 3 6}
+test writer-pulldown "the NMOS pulldown has no vdd and no PMOS" \
+    -body {
+        set text [netlist chopper_pulldown_n_w1_l0p35]
+        regexp -line {^\.subckt \S+ (.*)$} $text -> ports
+        list $ports [count {^XMS\dN_1 g\d phi vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35$} $text] \
+             [count {pfet} $text] [count {vdd} $text]
+    } -result {{g1 g2 phi vss} 2 0 0}
+
 test writer-usage "the writer without an output folder" \
     -body {catch {exec tclsh $::root/prims/write_spice.tcl} message; set message} \
     -match glob -result "usage:*"
