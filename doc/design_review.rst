@@ -16,12 +16,14 @@ The first and second reviews below read an earlier plan with a PMOS input
 pair, which a schematic study of both forms then replaced with the NMOS form
 (PS1 in the plan's review). Their findings are kept as they were found.
 
-At present the ``guard_ring``, ``diffpair``, ``mirror`` and ``mim_array``
-primitives are drawn (the mirror with its cascode row and gate input), and
-``signoff`` runs DRC, LVS and extraction on them. Its benches measure the
-offset and gm of every pair variant, the copy ratio of every mirror with the
-copy mismatch of the OTA's mirrors, the output resistance of the OTA's
-cascoded copies and the capacitance of every MIM group (``doc/prims.md``).
+At present the ``guard_ring``, ``diffpair``, ``mirror``, ``mim_array`` and
+``chopper`` primitives are drawn (the mirror with its cascode row and gate
+input), and ``signoff`` runs DRC, LVS and extraction on them. Its benches
+measure the offset and gm of every pair variant, the copy ratio of every
+mirror with the copy mismatch of the OTA's mirrors, the output resistance of
+the OTA's cascoded copies, the capacitance of every MIM group and the
+on-resistance, injected charge and phase delay of every switch bank
+(``doc/prims.md``).
 The guard-ring rule check runs on every built cell, and measures the rings
 of a cell with no transistor on their own. The OTA exists as a schematic with
 its static benches, its three-phase switch matrix and the chopping bench (the
@@ -79,8 +81,14 @@ or kept with a written reason, and no requirement was eased.
        row ``steer_resistance`` holds 12.9 kOhm at worst (ss, -40 C, 1.1 V,
        with ``out`` at 0.55 V), and the chopping bench's rows hold the
        transmission gates of the drain swap, S3a, S3b, ``cm`` and ``short``
-       at the 20 extreme crossings (Chopping matrix). The banks' own rows
-       come with the switch-bank primitive, listed as ``unbuilt:chopper``.
+       at the 20 extreme crossings (Chopping matrix). Each bank has its own
+       on-resistance rows in ``signoff/prims.toml`` at all 45 crossings on
+       its extraction, with ss and sf at -40 C, 1.1 V among them. The steer
+       reads 13.13 kOhm at worst (``ron_steer_mid``, ss, -40 C, 1.1 V), the
+       drain swap 20.95 kOhm (ss, 27 C, 1.1 V) and ``cm`` and ``short``
+       258.5 kOhm (sf, -40 C, 1.1 V, at 0.6 V), all within their limits in
+       ``signoff run signoff/prims.toml -j 6`` at commit b54e20c (Chopper
+       switch bank in ``doc/prims.md``).
    * - DR3
      - The pair drains float in phase 3. In a small tt deck with the pair off
        and its drain switches open, the 5 nA injection drove the M1a drain to
@@ -96,6 +104,9 @@ or kept with a written reason, and no requirement was eased.
        room at worst). ``tests/chop_bench.test`` compares A1 with B i R 2/3
        through the load's pole (12.45 mV) and reruns the bench with gmin ten
        times larger, which must move A1 by less than 1 % (Chopping matrix).
+       The S3 bank's row ``ron_s3`` holds at most 47 kOhm, so that two S3
+       switches at 2 uA stay within the tail's room, and reads 20.95 kOhm at
+       worst (ss, 27 C, 1.1 V) in the same run at commit b54e20c.
    * - DR4
      - The primitives as first listed cannot draw the OTA. The ``mirror`` units
        share gate and source, so there is no cascode row, and ``chopper`` drew
@@ -114,8 +125,9 @@ or kept with a written reason, and no requirement was eased.
        (``tests/cases/variants_cascode.tcl``) build with no Magic DRC error
        in ``tests/layout_build.test``, and they passed the kit's deck and
        LVS in one ``signoff run --only drc,lvs`` on a copy at commit
-       44b8737, outside CI. The ``chopper`` and the OTA are
-       not built yet, listed as ``unbuilt:chopper`` and
+       44b8737, outside CI. The ``chopper`` draws cross, steer and single
+       banks, and its six OTA banks pass DRC, LVS and the guard-ring rule
+       check. The OTA's layout is not built yet, listed as
        ``unbuilt:chopper_ota``. The cascoded PMOS and NMOS copies read at
        least 8.09 and 7.63 MOhm at the OTA's balance level over the 45
        crossings, with their units at the middle of the plan's cascode
@@ -1173,7 +1185,11 @@ serious faults. The plan was fixed, and no limit was eased.
        every mismatch sample.
      - The rows ``steer_resistance`` (12.9 kOhm at worst, 80/0.35 with
        120/0.35) and ``output_excursion`` (48.9 mV at worst of 30 samples),
-       met on the schematic (Chopping matrix).
+       met on the schematic (Chopping matrix). The steer bank's own rows
+       ``ron_steer_lo``, ``_mid`` and ``_hi`` hold 14 kOhm at ``out`` of
+       VDD/2 and 100 mV either side on its extraction at all 45 crossings,
+       13.13 kOhm at worst (ss, -40 C, 1.1 V, at VDD/2), in ``signoff run
+       signoff/prims.toml -j 6`` at commit b54e20c.
    * - BL2
      - The ``cm`` switches tied the gates to ``vcm``. The two 80/1 gates take
        0.24 pC from ``vss``, and a step below 10 mV would need about 24 pF on
@@ -1182,7 +1198,13 @@ serious faults. The plan was fixed, and no limit was eased.
      - The gates have their own leg ``vcg`` at the level of ``vcm``, and
        ``vcm`` carries DC bias only.
      - The row ``vcm_step``, 5.67 mV at worst over the 20 extreme crossings
-       with ``vcg`` at 2 uA (Chopping matrix).
+       with ``vcg`` at 2 uA (Chopping matrix). The ``cm`` bank's rows
+       ``ron_cm_lo``, ``_mid`` and ``_hi`` let each gate settle on ``vcg``
+       within 1 % of a phase (1270 kOhm, 258.5 kOhm at worst), and
+       ``q_cm_on`` and ``q_cm_off`` hold the charge that its edges add to
+       ``vcg`` within a tenth of the gates' 0.24 pC (4.04 and -3.74 fC at
+       worst), in ``signoff run signoff/prims.toml -j 6`` at commit
+       b54e20c.
    * - BL3
      - The guard-ring rule check could not pass the clean block, so neither
        deleted-ring fault could be caught.

@@ -21,6 +21,7 @@ nominal, with every binding row held from 1.1 to 1.5 V and -40 to 125 C.
 | common-centroid pair | `prims/diffpair.tcl` | ABBA rows, or ABBA over BAAB, with dummies at both ends of every row |
 | ratioed current mirror | `prims/mirror.tcl` | diode or gate input and one or more outputs in one symmetric row of finger pairs (1:4, 1:1, 1:1:4), with an optional cascode row (pfet_01v8_lvt or native) whose inner drains are pins |
 | MIM capacitor array | `prims/mim_array.tcl` | cap_mim_m3_1 units in one or two common-centroid groups with a ring of shorted dummies (0.21 to 3.2 pF) |
+| chopper switch bank | `prims/chopper.tcl` | transmission gates, NMOS or PMOS switches as a 2 by 2 swap, a steer to N outputs or a list of single switches, each phase with its own inverter, NMOS in a p+ ring and PMOS in an n+ ring |
 | shared helpers | `prims/draw.tcl` | finger rows, contacts, vias, tracks and pins |
 
 The chopped OTA (`chopper_ota`) is drawn at schematic level in
@@ -29,13 +30,16 @@ entered there, including its three-phase switch matrix and the gates' own
 bias leg `vcg`. Its benches are the `xschem/tb_*.sch` testbenches that
 `signoff/chopper_ota.toml` names: the static benches hold `phi1` high, and
 `tb_chop.sch` runs the paper's injection test in its short form.
-`doc/design_review.rst` records the sizing. The layout is not drawn yet.
+`doc/design_review.rst` records the sizing. Each of its switch banks is a
+shipped `chopper` variant at the same sizes, and the block's layout is not
+drawn yet.
 
 The variants are listed in `prims/variants.tcl`. An illegal parameter (an L
 below 0.35 um, a W below 0.42 um, a finger count that cannot form the
 pattern, a ratio entry below 1, a cascode of the other polarity, a bulk named as
 one of the cell's ports,
-a MIM unit outside 2 to 30 um, a MIM group off the array's centre)
+a MIM unit outside 2 to 30 um, a MIM group off the array's centre, a steer to
+fewer than two outputs, an unknown switch mode or type)
 stops the generator with an error that names
 the parameter, before anything is drawn. `doc/prims.md` describes each
 primitive and its characterisation. `prims/outlines.txt` lists the bounding

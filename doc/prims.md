@@ -1,4 +1,4 @@
-# Primitives: guard ring, common-centroid pair, current mirror and MIM array
+# Primitives: guard ring, common-centroid pair, current mirror, MIM array and chopper switch bank
 
 ## Guard ring
 
@@ -264,9 +264,11 @@ nor tap, such as a MIM array, passes and says so.
 | `mirror_n_1to4_w2_l2` | 12 devices, widest gap 0 um |
 | `mirror_n_1to1to4_w2_l1` | 26 devices, widest gap 0 um |
 | the four MIM arrays | no transistor and no guard ring |
+| the six switch banks | 4 to 156 devices, widest gap 0 um (Chopper switch bank) |
 
 Every cell passes. These lines are from `make ring-rule` in the `make test`
-of `.ci/run` at commit 87efc94. The planted fault
+of `.ci/run` at commit 87efc94, and the switch banks' line from `make unit`
+at commit b54e20c. The planted fault
 `tests/faults/ring_gap.patch` draws the top side of every ring in two pieces
 with a 1 um gap. On a copy with that patch at commit f437301, `signoff run
 signoff/prims.toml --only drc,lvs` still passed every cell with devices,
@@ -857,3 +859,184 @@ same samples. The 300 samples come from `signoff sim signoff/prims.toml mim
 gradient, so no simulation here shows what the common-centroid order gains,
 and the row sees the random term and any difference of wiring between the
 groups.
+
+## Chopper switch bank
+
+A switch bank holds the switches of one chopping function together with
+the clock inverters that they need, so a block wires only the phases to it.
+Each switch is a transmission gate, an NMOS or a PMOS, with one W, L and
+finger count for every NMOS half and one for every PMOS half. The NMOS half
+takes its phase on the gate, and the PMOS half takes the complement
+(`phi_b` for `phi`) from the bank's own inverter, one for each phase. A bank
+with only NMOS switches has no inverter and no `vdd`.
+
+Every NMOS device, switch halves and inverter NMOS alike, sits in a row in
+one p+ ring tied to `vss`. Every PMOS device sits in a row in an n+ ring
+tied to `vdd`, 1.2 um to the right of the p+ ring. Each switch is one
+island of fingers whose sources and drains alternate between its two
+terminals. The stripes go down to one metal2 track a terminal below the
+rows, and the gates are strapped above the row and go up to one metal2 track
+a phase. A terminal on the ring's own rail (the pull-down's `vss`) is
+striped straight onto the ring. The metal1 spines that carry the pins sit
+inside the last ring, one a net, with the inverters' outputs labelled on
+their spines but given no pin. The schematic writer writes every finger as
+its own device, with the NMOS bulks on `vss` and the PMOS bulks on `vdd`.
+
+| Mode | Switches, each as terminal to terminal on a phase | Terminal ports |
+|---|---|---|
+| `cross` | `a1`-`b1` and `a2`-`b2` on `phi1`, `a1`-`b2` and `a2`-`b1` on `phi2` | `a1 b1 a2 b2` |
+| `steer` | `in`-`out`i on `phi`i, for i from 1 to `outputs` | `in out1` ... `out`N |
+| `single` | the entries of `switches`, each `{terminal terminal phase}` | the terminals in order of first use |
+
+The ports follow the terminals in this order: the phases in order of first
+use, then `vdd` when the bank has a PMOS side, then `vss`.
+
+| Parameter | Meaning | Limit |
+|---|---|---|
+| `mode` | `cross`, `steer` or `single` | |
+| `type` | `tg`, `nmos` or `pmos` | |
+| `outputs` | steer outputs | at least 2 |
+| `switches` | single switches, `{a b phase}` each | at least one; two distinct terminals; a rail only as a terminal of the switch type whose ring carries it; no net both a phase and a terminal; no net named as an inverter's output |
+| `n_w`, `n_l`, `n_fingers` | NMOS half: finger W and L (um), fingers | L at least 0.35, W at least 0.42, at least 1 finger |
+| `p_w`, `p_l`, `p_fingers` | PMOS half, the same | the same |
+| `inv_n_w`, `inv_n_l`, `inv_p_w`, `inv_p_l` | inverter devices, one finger each (a bank with a PMOS side only) | the same |
+| `ring_w` | width of both rings (um), 0.34 by default | at least 0.29 |
+
+A missing or unknown parameter, a mode or type outside the lists and every
+limit above stop the generator with an error that names the parameter,
+before anything is drawn.
+
+### Variants
+
+The six banks of the chopped OTA are drawn at the sizes of its schematic
+(Chopping matrix in `doc/design_review.rst`). Each xschem symbol in
+`xschem/` takes the cell name as its `cell` attribute, with the ports of
+the table.
+
+| Cell | Symbol | Mode and switches | NMOS half | PMOS half | Inverters, PMOS over NMOS | Area (um2) |
+|---|---|---|---|---|---|---|
+| `chopper_swap_tg_w4_l0p35` | `chopper_swap` | cross, drain swap S1a, S1b, S2a, S2b | 4 / 0.35 | 4 / 0.35 | 1 / 1 over 0.42 / 0.35 | 331.9 |
+| `chopper_steer3_tg_n80_p120_l0p35` | `chopper_steer` | steer to `out1` to `out3` | 20 fingers of 4 / 0.35 | 30 fingers of 4 / 0.35 | 4 / 1 over 2 / 0.35 | 1735.2 |
+| `chopper_pulldown_n_w1_l0p35` | `chopper_pulldown` | single, `g1` and `g2` to `vss` on `phi` | 1 / 0.35 | | none | 33.9 |
+| `chopper_s3_tg_w4_l0p35` | `chopper_s3` | single, `l1`-`d1`, `d1`-`t`, `l2`-`d2`, `d2`-`t` on `phi` (S3a and S3b) | 4 / 0.35 | 4 / 0.35 | 1 / 1 over 0.42 / 0.35 | 256.5 |
+| `chopper_cm_tg_w4_l0p35` | `chopper_cm` | single, `g1` and `g2` to `c` on `phi` | 4 / 0.35 | 4 / 0.35 | 1 / 1 over 0.42 / 0.35 | 164.3 |
+| `chopper_short_tg_w4_l0p35` | `chopper_short` | single, `a` to `b` on `phi` | 4 / 0.35 | 4 / 0.35 | 1 / 1 over 0.42 / 0.35 | 124.0 |
+
+The areas are the `area_um2` figures of `signoff run signoff/prims.toml -j 6`
+at commit b54e20c, where every bank passed DRC, LVS and extraction. The
+steer is one row of 50 switch islands and three inverters, 121 um long and
+14 um tall, which the OTA's floor plan must take as it is.
+
+`tests/chopper_ota_switches.test` reads the netlist of the OTA's schematic
+and requires every switch and switch inverter there (46 devices) to be a
+device of the bank that draws it, at the same model, W, L and finger count
+and with `mult` and `m` of 1. Every device matches in `make unit` at commit
+b54e20c. The guard-ring rule check passes every bank (12, 156, 2, 10, 6 and
+4 devices, widest gap 0 um) in the same run.
+
+### Bench
+
+The testbench `xschem/tb_switch.sch` holds two instances of every bank. The
+first measures the on-resistance. Every terminal of the bank is held at the
+level of the node that it switches in the OTA, one terminal 10 mV above the
+rest, and the current through that terminal gives the resistance of the
+closed switch. The swap and S3 work at the load's diode node, which a kit
+9.6/1.5 PMOS diode at 2 uA sets to VDD less its VSG. The steer works at
+`out`, at VDD/2 and 100 mV either side, and `cm` and `short` at `vcg`, at
+0.45, 0.6 and 0.75 V. The pull-down works at `vss`.
+
+The second instance measures the charge. Every terminal is on its own 1 pF,
+charged to the node's level until 2 ns and then left floating. The phase
+rises at 5 ns and falls at 65 ns, with 2 ns edges. The charge as the switch
+closes is the step on the measured terminal from 4 to 60 ns times 1 pF, and
+the charge as it opens is the step from 64.5 to 90 ns. The pull-down's
+turn-on charge goes to `vss`, so it has only the opening row. The delay is
+the time from the phase crossing VDD/2 to the bank's inverter output
+crossing VDD/2, as the PMOS halves close and as they open. The NMOS halves
+take the phase itself.
+
+Every row runs at the 45 crossings of the lock (5 corners, -40, 27 and
+125 C, 1.1, 1.2 and 1.5 V) on the extracted netlists.
+
+| Rows | Limit | Reason |
+|---|---|---|
+| `ron_swap` | at most 34.7 kOhm | The pair is a current source, so the swap's resistance makes a pole only with the pair drain's own capacitance, 0.071 pF at most. A pole at ten times the OTA's highest UGF (6.46 MHz) costs at most 5.7 degrees of phase margin. |
+| `ron_s3` | at most 47 kOhm | Each branch current (2 uA) flows through two S3 switches into the tail in phase 3, and the tail has 188 mV of room at sf, -40 C, 1.1 V. |
+| `ron_steer_lo`, `_mid`, `_hi` | at most 14 kOhm | The steer's drop at 2.1 uA adds to the load drop at `out` (BL1). |
+| `ron_cm_lo`, `_mid`, `_hi` | at most 1270 kOhm | Each 0.194 pF gate must settle to 1 uV of `vcg` within 1 % of a 333 us phase. |
+| `ron_short_lo`, `_mid`, `_hi` | at most 2540 kOhm | The short sees both gates in series. |
+| `ron_pulldown` | at most 2590 kOhm | Each gate must fall from 0.75 V to 1 mV within 1 % of a phase. |
+| `q_swap_on`, `_off`, `q_s3_on`, `_off` | within 16.7 fC | 1 % of the 1.67 pC that the paper's smallest test current (5 nA) carries in a phase. |
+| `q_steer_on`, `_off` | within 66.7 fC | The same at `out`, behind the copy factor of 4. |
+| `q_cm_on`, `_off`, `q_short_on`, `_off`, `q_pulldown_off` | within 24 fC | A tenth of the 0.24 pC that the gates draw from `vcg`. |
+| `delay_*_on`, `delay_*_off` for swap, S3, steer, `cm` and `short` | at most 5 ns | A quarter of the 20 ns gap between the phases of the chopping bench. |
+
+The swap's limit is taken against the pair drain and not against the diode
+node. Held against the diode node's 0.33 pF, the same pole would allow only
+7.5 kOhm, which the swap does not meet at ss, 27 C, 1.1 V. The diode node is
+driven by the load's own 1/gm, so the swap's resistance does not add to its
+pole. An AC run of the OTA's schematic with the closed swap switches shorted
+moved the phase margin by 0.16 degrees at that crossing, where the swap is
+at its highest.
+
+### Results
+
+| Row | Worst | Where | Other extreme |
+|---|---|---|---|
+| `ron_swap`, `ron_s3` | 20.95 kOhm | ss, 27 C, 1.1 V | 1.32 kOhm |
+| `ron_steer_lo` | 1.24 kOhm | ss, -40 C, 1.1 V | 0.05 kOhm |
+| `ron_steer_mid` | 13.13 kOhm | ss, -40 C, 1.1 V | 0.07 kOhm |
+| `ron_steer_hi` | 5.10 kOhm | sf, -40 C, 1.1 V | 0.08 kOhm |
+| `ron_cm_lo`, `ron_short_lo` | 24.8 kOhm | ss, -40 C, 1.1 V | 0.55 kOhm |
+| `ron_cm_mid`, `ron_short_mid` | 258.5 kOhm | sf, -40 C, 1.1 V | 0.88 kOhm |
+| `ron_cm_hi`, `ron_short_hi` | 27.8 kOhm | sf, -40 C, 1.2 V | 1.67 kOhm |
+| `ron_pulldown` | 4.21 kOhm | ss, 125 C, 1.1 V | 1.22 kOhm |
+| `q_swap_on` | -4.58 fC | fs, 125 C, 1.5 V | +2.61 fC |
+| `q_swap_off` | +4.76 fC | fs, 125 C, 1.5 V | -2.42 fC |
+| `q_s3_on` | -7.74 fC | fs, 125 C, 1.5 V | +3.73 fC |
+| `q_s3_off` | +4.65 fC | fs, 125 C, 1.5 V | -2.80 fC |
+| `q_steer_on` | +35.5 fC | sf, -40 C, 1.5 V | -19.3 fC |
+| `q_steer_off` | -36.6 fC | sf, -40 C, 1.5 V | +21.5 fC |
+| `q_cm_on` | +4.04 fC | sf, 27 C, 1.5 V | -1.05 fC |
+| `q_cm_off` | -3.74 fC | sf, 125 C, 1.5 V | +0.24 fC |
+| `q_short_on` | +2.82 fC | sf, 27 C, 1.5 V | -0.96 fC |
+| `q_short_off` | -2.17 fC | sf, 27 C, 1.5 V | +1.44 fC |
+| `q_pulldown_off` | -1.71 fC | sf, 125 C, 1.5 V | -1.01 fC |
+| `delay_steer_on`, `_off` | 1.20 ns, 3.93 ns | fs, 125 C, 1.1 V and sf, -40 C, 1.1 V | |
+| `delay_s3_on`, `_off` | 1.44 ns, 2.81 ns | the same | |
+| `delay_swap_on`, `_off` | 1.17 ns, 2.28 ns | the same | |
+| `delay_cm_on`, `_off` | 1.01 ns, 2.06 ns | the same | |
+| `delay_short_on`, `_off` | 0.88 ns, 1.68 ns | the same | |
+
+Every row passed in `signoff run signoff/prims.toml -j 6` at commit b54e20c,
+on the extracted netlists. The transmission gates are weakest at the middle
+of their range, where neither half has much overdrive, and at 1.1 V and
+-40 C. The charge of a transmission gate is the difference of two halves of
+opposite sign, so it changes sign between the skewed corners, and at sf the
+strong NMOS half wins. The inverters are slowest as the phase falls, where
+the 1/1 PMOS (4/1 for the steer) pulls the output up. The PMOS half of a
+transmission gate therefore opens up to 3.93 ns after its phase has fallen,
+which leaves 16 ns of the 20 ns gap with every switch of both phases open.
+
+### Hand comparisons
+
+`tests/switch_bench.test` runs the bench on the schematic netlists at tt,
+27 C, 1.2 V with plain ngspice and compares each kind of figure once.
+
+| Figure | Bench | Hand or second simulation | Tolerance |
+|---|---|---|---|
+| swap on-resistance | 7.655 kOhm | 7.755 kOhm, 1 / (gds_n + gds_p) | 10 % |
+| steer on-resistance at VDD/2 | 0.317 kOhm | 0.329 kOhm, 1 / (20 gds_n + 30 gds_p) | 10 % |
+| short on-resistance at 0.6 V | 8.468 kOhm | 8.855 kOhm | 10 % |
+| pull-down on-resistance | 2.392 kOhm | 2.266 kOhm, 1 / gds_n | 10 % |
+| charge of the short's NMOS half, closing and opening | +1.950 and -1.950 fC | +1.981 fC, half the channel charge plus Cgdo VDD | 15 %, with sign |
+| short inverter delay, closing and opening | 0.412 and 0.714 ns | 0.412 and 0.714 ns, a second deck of kit devices with its own `trig` and `targ` measurement | 10 % |
+
+The conductances are the model's `gds` at the bench's own operating point.
+For the charge the PMOS half of the short is deleted in a copy, because the
+pfet model keeps its overlap charge in a bias-dependent term that no
+operating-point value gives. The hand value is the difference of the
+drain charge `qd` of a kit nfet with VDS = 0 at the node's level, on
+against off, plus its `cgdo` times VDD. The test also requires the two
+delays to differ by more than 1.3 times, so a swapped edge fails. These
+figures come from `make unit` at commit b54e20c.
