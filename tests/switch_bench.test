@@ -149,4 +149,22 @@ test delay-edges-differ "the short bank's inverter is slower to rise than to fal
     expr {[figure $delays second_off_ns] > 1.3 * [figure $delays second_on_ns]}
 } -result 1
 
+# A lost ammeter or a misnamed inverter node must leave that figure unprinted,
+# never a zero, and the other banks measured
+
+test lost-ammeter "short bank's ammeter renamed" -body {
+    set figures [run_switch {"Vshort r_short_b r_short 10m" "Vmeter_short r_short_b r_short 10m"} ""]
+    puts "lost-ammeter: $figures"
+    list [dict exists $figures ron_short_lo_kohm] [dict exists $figures ron_short_mid_kohm] \
+        [dict exists $figures ron_short_hi_kohm] [dict exists $figures ron_cm_mid_kohm] \
+        [dict exists $figures q_short_on_fc]
+} -result {0 0 0 1 1}
+
+test lost-inverter-node "short bank's inverter output misnamed as the phase rises" -body {
+    set figures [run_switch {"v(xqshort.phi_b)=v(mid) fall=1" "v(xqshort.phi_c)=v(mid) fall=1"} ""]
+    puts "lost-inverter-node: $figures"
+    list [dict exists $figures delay_short_on_ns] [dict exists $figures delay_short_off_ns] \
+        [dict exists $figures delay_cm_on_ns]
+} -result {0 1 1}
+
 cleanupTests

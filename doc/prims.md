@@ -1038,5 +1038,7 @@ pfet model keeps its overlap charge in a bias-dependent term that no
 operating-point value gives. The hand value is the difference of the
 drain charge `qd` of a kit nfet with VDS = 0 at the node's level, on
 against off, plus its `cgdo` times VDD. The test also requires the two
-delays to differ by more than 1.3 times, so a swapped edge fails. These
+delays to differ by more than 1.3 times, so a swapped edge fails, and a
+renamed ammeter or a misnamed inverter node must leave its figure unprinted
+while the other banks are still measured. These
 figures come from `make unit` at commit b54e20c.
