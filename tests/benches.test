@@ -372,6 +372,25 @@ test symbol-wrong-cell "symbols against cells of another port list" -body {
         [symbol_fits [file join $root xschem mirror_cas.sym] mirror_p_1to4_w6p4_l1p5]
 } -result {0 0 0}
 
+# A switch bank has no bulk pin, so its symbol's pins are its ports exactly
+foreach {symbol cell} {
+    chopper_swap.sym     chopper_swap_tg_w4_l0p35
+    chopper_steer.sym    chopper_steer3_tg_n80_p120_l0p35
+    chopper_pulldown.sym chopper_pulldown_n_w1_l0p35
+    chopper_s3.sym       chopper_s3_tg_w4_l0p35
+    chopper_cm.sym       chopper_cm_tg_w4_l0p35
+    chopper_short.sym    chopper_short_tg_w4_l0p35
+} {
+    test symbol-$cell "$symbol has the ports of $cell" -body {
+        expr {[symbol_pins [file join $root xschem $symbol]] eq [cell_ports $cell]}
+    } -result 1
+}
+
+test symbol-wrong-bank "bank symbols against banks of another port list" -body {
+    list [expr {[symbol_pins [file join $root xschem chopper_cm.sym]] eq [cell_ports chopper_short_tg_w4_l0p35]}] \
+        [expr {[symbol_pins [file join $root xschem chopper_s3.sym]] eq [cell_ports chopper_swap_tg_w4_l0p35]}]
+} -result {0 0}
+
 test symbol-pin-order "pins read by number, whatever their order in the file" -body {
     set pins {
         "B 5 0 0 5 5 {name=s dir=inout sim_pinnumber=3}"
