@@ -28,7 +28,7 @@ proc diffpair::check {parameters} {
     prims::require_number diffpair $parameters w [prims::rule min_w]
     prims::require_number diffpair $parameters ring_w [prims::rule min_ring]
     prims::require_count diffpair $parameters dummies 1
-    prims::require_count diffpair $parameters fingers 2
+    prims::require_count diffpair $parameters fingers 1
     prims::require_name diffpair $parameters bulk $diffpair::nets
 
     set pattern [dict get $parameters pattern]
@@ -55,11 +55,16 @@ proc diffpair::check {parameters} {
             incr balance [expr {[string index $row $i] eq "A" ? $i : -$i}]
         }
     }
+    # A one-finger pair has no common-centroid form, so it is drawn as a
+    # single AB with the source shared between the two gates.
+    set fingers [dict get $parameters fingers]
+    if {$pattern eq "AB" && $fingers == 1} {
+        dict set parameters unit_fingers 1
+        return $parameters
+    }
     if {$balance != 0} {
         prims::fail diffpair pattern "= '$pattern' is not common-centroid"
     }
-
-    set fingers [dict get $parameters fingers]
     if {$fingers % (2 * $units) != 0} {
         prims::fail diffpair fingers "= $fingers cannot form pattern '$pattern', which needs a multiple of [expr {2 * $units}]"
     }
@@ -67,8 +72,18 @@ proc diffpair::check {parameters} {
     return $parameters
 }
 
+# Net of the outermost region at each end of a row
+proc diffpair::end_nets {unit_fingers} {
+    return [expr {$unit_fingers == 1 ? {da db} : {s s}}]
+}
+
 # Gates and source/drain nets of one row
 proc diffpair::row_plan {row unit_fingers dummies} {
+    if {$unit_fingers == 1} {
+        set gates [concat [lrepeat $dummies dummy] A B [lrepeat $dummies dummy]]
+        set regions [concat [lrepeat $dummies da] da s db [lrepeat $dummies db]]
+        return [list $gates $regions]
+    }
     set gates {}
     set regions {}
     for {set i 0} {$i < $dummies} {incr i} {

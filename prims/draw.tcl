@@ -107,10 +107,12 @@ proc prims::new_cell {name} {
 }
 
 # Variant table as a list of {cell primitive parameters}, optionally only the
-# named cells
-proc prims::variants {{wanted {}}} {
+# named cells, from prims/variants.tcl or another table file
+proc prims::variants {{wanted {}} {table {}}} {
     variable folder
-    set table [file join $folder variants.tcl]
+    if {$table eq ""} {
+        set table [file join $folder variants.tcl]
+    }
     set reader [interp create -safe]
     $reader eval {set entries {}}
     $reader eval {proc variant {cell primitive parameters} {

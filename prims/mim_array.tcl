@@ -1,5 +1,5 @@
 # MIM capacitor array: cap_mim_m3_1 units on a regular grid over one metal3
-# bottom plate, with a ring of dummy units. Each group's top plates are joined
+# bottom plate, with a ring of dummy units unless dummies is 0. Each group's top plates are joined
 # in metal4 through vertical tracks in the gaps between columns, group A's to
 # a bus above the array and group B's to a bus below it.
 
@@ -51,7 +51,14 @@ proc mim_array::size {parameters key} {
 proc mim_array::check {parameters} {
     variable keys
     variable groups
-    prims::require_keys mim_array $parameters $keys
+    if {![dict exists $parameters dummies]} {
+        dict set parameters dummies 1
+    }
+    prims::require_keys mim_array $parameters [concat $keys dummies]
+    set dummies [dict get $parameters dummies]
+    if {$dummies ni {0 1}} {
+        prims::fail mim_array dummies "= '$dummies' must be 1 (a ring of dummy units) or 0 (none)"
+    }
     size $parameters w
     size $parameters l
     set rows [prims::require_count mim_array $parameters rows 1]
@@ -191,13 +198,14 @@ proc mim_array {cell parameters} {
     set spacing [dict get $mim_array::gap [llength $groups]]
     set pitch_x [expr {$w + $spacing}]
     set pitch_y [expr {$l + $spacing}]
-    set total_rows [expr {$rows + 2}]
-    set total_columns [expr {$columns + 2}]
+    set total_rows [expr {$rows + 2 * $dummies}]
+    set total_columns [expr {$columns + 2 * $dummies}]
 
     prims::new_cell $cell
 
     # Grid row k counts from the top as the pattern does, column j from the
-    # left, both with the dummy ring at 0 and at the far end.
+    # left, both with the dummy ring, where there is one, at 0 and at the far
+    # end.
     set width [expr {($total_columns - 1) * $pitch_x + $w}]
     set height [expr {($total_rows - 1) * $pitch_y + $l}]
     set tracks {}
@@ -206,8 +214,8 @@ proc mim_array {cell parameters} {
             set x0 [expr {$j * $pitch_x}]
             set y0 [expr {($total_rows - 1 - $k) * $pitch_y}]
             mim_array::unit $x0 $y0 $w $l
-            set ring_row [expr {$k == 0 || $k == $total_rows - 1}]
-            set ring_column [expr {$j == 0 || $j == $total_columns - 1}]
+            set ring_row [expr {$dummies && ($k == 0 || $k == $total_rows - 1)}]
+            set ring_column [expr {$dummies && ($j == 0 || $j == $total_columns - 1)}]
 
             # dummies tie outwards, the corners up or down
             if {$ring_row} {
@@ -220,7 +228,7 @@ proc mim_array {cell parameters} {
             }
 
             # A reaches right to the track nearest this column, B left
-            set group [string index [lindex $grid [expr {$k - 1}]] [expr {$j - 1}]]
+            set group [string index [lindex $grid [expr {$k - $dummies}]] [expr {$j - $dummies}]]
             set yc [prims::snap [expr {$y0 + $l / 2.0}]]
             set half [expr {$mim_array::strip / 2.0}]
             if {[llength $groups] == 1} {

@@ -8,6 +8,7 @@ source [file join [file dirname [info script]] guard_ring.tcl]
 namespace eval mirror {
     variable keys {device w l fingers ratio dummies bulk ring_w input}
     variable cascode_keys {cascode_device cascode_w cascode_l}
+    variable input_cascode_keys {input_cascode_w input_cascode_l}
 
     # row-local y of the first gate track above a row, and of the first track
     # below it; every further track sits one pitch further out
@@ -82,6 +83,21 @@ proc mirror::check {parameters} {
             break
         }
     }
+    set own_size 0
+    foreach key $mirror::input_cascode_keys {
+        if {[dict exists $parameters $key]} {
+            set own_size 1
+        }
+    }
+    if {$own_size} {
+        if {![cascoded $parameters]} {
+            prims::fail mirror input_cascode_w "needs a cascode row (cascode_device, cascode_w and cascode_l)"
+        }
+        if {[dict exists $parameters input] && [dict get $parameters input] ne "diode"} {
+            prims::fail mirror input_cascode_w "needs a diode input, because with the gate a port every unit is an output"
+        }
+        lappend wanted {*}$mirror::input_cascode_keys
+    }
     prims::require_keys mirror $parameters $wanted
     set info [prims::require_device mirror $parameters device \
         {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt}]
@@ -110,7 +126,6 @@ proc mirror::check {parameters} {
         }
         prims::fail mirror ratio "= '$ratio' must list at least one output"
     }
-    set pairs {}
     foreach entry $ratio {
         if {![string is integer -strict $entry]} {
             prims::fail mirror ratio "entry '$entry' must be a whole number of units"
@@ -118,19 +133,36 @@ proc mirror::check {parameters} {
         if {$entry < 1} {
             prims::fail mirror ratio "entry $entry is below 1 unit"
         }
+    }
 
-        # neighbouring fingers share a drain only within one device
-        if {($entry * $fingers) % 2} {
-            prims::fail mirror fingers "= $fingers gives $entry x $fingers fingers, which cannot pair up on shared drains"
+    # A one-finger unit is too narrow to split, so where such a device has an
+    # odd finger count every finger gets a diffusion of its own. Otherwise
+    # neighbouring fingers share a drain only within one device.
+    set islands 0
+    if {$fingers == 1} {
+        foreach entry $ratio {
+            if {$entry % 2} {
+                set islands 1
+            }
         }
-        lappend pairs [expr {$entry * $fingers / 2}]
     }
-    set odd 0
-    foreach count $pairs {
-        incr odd [expr {$count % 2}]
-    }
-    if {$odd > 1} {
-        prims::fail mirror fingers "= $fingers leaves $odd devices with an odd number of finger pairs, and only one can sit at the centre"
+    if {$islands} {
+        set counts $ratio
+    } else {
+        set counts {}
+        foreach entry $ratio {
+            if {($entry * $fingers) % 2} {
+                prims::fail mirror fingers "= $fingers gives $entry x $fingers fingers, which cannot pair up on shared drains"
+            }
+            lappend counts [expr {$entry * $fingers / 2}]
+        }
+        set odd 0
+        foreach count $counts {
+            incr odd [expr {$count % 2}]
+        }
+        if {$odd > 1} {
+            prims::fail mirror fingers "= $fingers leaves $odd devices with an odd number of finger pairs, and only one can sit at the centre"
+        }
     }
 
     if {[cascoded $parameters]} {
@@ -141,13 +173,33 @@ proc mirror::check {parameters} {
         }
         prims::require_length mirror $parameters cascode_l [dict get $parameters cascode_device]
         prims::require_number mirror $parameters cascode_w [prims::rule min_w]
+        if {$own_size} {
+            prims::require_length mirror $parameters input_cascode_l [dict get $parameters cascode_device]
+            prims::require_number mirror $parameters input_cascode_w [prims::rule min_w]
+        }
     }
     prims::require_name mirror $parameters bulk [lrange [ports $parameters] 0 end-1]
-    dict set parameters order [order $pairs]
+    dict set parameters islands $islands
+    dict set parameters order [order $counts]
     return $parameters
 }
 
-# Device index of each finger pair along the row. The left half spreads
+# Width and length of each device's cascode by index
+proc mirror::cascode_sizes {parameters} {
+    set sizes {}
+    set count [llength [dict get $parameters ratio]]
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i == 0 && [dict exists $parameters input_cascode_w]} {
+            dict set sizes $i [list [dict get $parameters input_cascode_w] [dict get $parameters input_cascode_l]]
+        } else {
+            dict set sizes $i [list [dict get $parameters cascode_w] [dict get $parameters cascode_l]]
+        }
+    }
+    return $sizes
+}
+
+# Device index of each finger pair (of each finger on one-finger islands)
+# along the row. The left half spreads
 # every device evenly, the right half mirrors it, and the one device with an
 # odd number of pairs takes the centre, so every device's centroid sits at
 # the row's centre.
@@ -176,6 +228,22 @@ proc mirror::order {pairs} {
         }
     }
     return [concat $half $centre [lreverse $half]]
+}
+
+# One-finger islands, each from its first net to the device's second, with
+# the dummies on the outer nets of the end islands
+proc mirror::island_plan {order firsts seconds dummies} {
+    set islands {}
+    foreach index $order {
+        lappend islands [list [list $index] [list [lindex $firsts $index] [lindex $seconds $index]]]
+    }
+    lassign [lindex $islands 0] gates regions
+    lset islands 0 [list [concat [lrepeat $dummies dummy] $gates] \
+        [concat [lrepeat $dummies [lindex $regions 0]] $regions]]
+    lassign [lindex $islands end] gates regions
+    lset islands end [list [concat $gates [lrepeat $dummies dummy]] \
+        [concat $regions [lrepeat $dummies [lindex $regions end]]]]
+    return $islands
 }
 
 # The unit row as one diffusion: every pair shares the source between pairs
@@ -233,29 +301,42 @@ proc mirror::track_plan {nets} {
     return $tracks
 }
 
+# Width and length of an island's device from sizes ({index {w l}})
+proc mirror::island_size {sizes gates} {
+    foreach gate $gates {
+        if {$gate ne "dummy"} {
+            return [dict get $sizes $gate]
+        }
+    }
+}
+
 # Length of a row of islands spaced by the device's diffusion spacing
-proc mirror::islands_length {info l islands} {
+proc mirror::islands_length {info sizes islands} {
     set length [expr {-[dict get $info spacing]}]
     foreach island $islands {
+        lassign [island_size $sizes [lindex $island 0]] w l
         set length [expr {$length + [prims::row_length [lindex $island 0] $l] + [dict get $info spacing]}]
     }
     return $length
 }
 
 # Draw a row of islands in the row transform origin and flip from local x
-# start, islands spaced by the device's diffusion spacing. Region nets go to their tracks
-# below the row, each finger pair's gate to the track that gate_tracks
-# gives its device ({net y}), and the end dummies to the ring at local y
-# edge. Returns the row's right end and the global track taps {net {y x ...}}.
-proc mirror::draw_islands {info w l islands origin flip tracks gate_tracks dummies edge {start 0.0}} {
+# start, islands spaced by the device's diffusion spacing, each island at its
+# device's size from sizes ({index {w l}}). Region nets go to their tracks
+# below the row, each finger pair's gate (or a lone finger's) to the track
+# that gate_tracks gives its device ({net y}), and the end dummies to the ring
+# at local y edge. Returns the row's right end and the global track taps
+# {net {y x ...}}.
+proc mirror::draw_islands {info sizes islands origin flip tracks gate_tracks dummies edge {start 0.0}} {
     set via_reach [expr {[prims::rule via] / 2.0 + 0.085}]
     set half [expr {[prims::rule contact] / 2.0}]
-    set gate_y [expr {$w + [prims::rule gate_to_polycont]}]
     set taps {}
     set left $start
     set last [expr {[llength $islands] - 1}]
     for {set k 0} {$k <= $last} {incr k} {
         lassign [lindex $islands $k] gates regions
+        lassign [island_size $sizes $gates] w l
+        set gate_y [expr {$w + [prims::rule gate_to_polycont]}]
         prims::set_row $origin $flip $left
         set length [prims::draw_row $info $w $l $gates]
 
@@ -264,21 +345,31 @@ proc mirror::draw_islands {info w l islands origin flip tracks gate_tracks dummi
             dict lappend taps $net [prims::to_global [dict get $tracks $net]] [prims::to_global_x $x]
         }
 
-        # each finger pair strapped in poly and taken to its gate track
+        # each finger pair strapped in poly over its drain, a lone finger over
+        # itself, and taken to its gate track
         set first [expr {$k == 0 ? $dummies : 0}]
         set stop [expr {[llength $gates] - ($k == $last ? $dummies : 0)}]
-        for {set g $first} {$g < $stop} {incr g 2} {
-            lassign [dict get $gate_tracks [lindex $gates $g]] net track
-            set x [prims::region_center [expr {$g + 1}] $l]
-            foreach finger [list $g [expr {$g + 1}]] {
+        set g $first
+        while {$g < $stop} {
+            set device [lindex $gates $g]
+            lassign [dict get $gate_tracks $device] net track
+            if {$g + 1 < $stop && [lindex $gates [expr {$g + 1}]] eq $device} {
+                set fingers [list $g [expr {$g + 1}]]
+                set x [prims::region_center [expr {$g + 1}] $l]
+            } else {
+                set fingers [list $g]
+                set x [expr {[prims::gate_left $g $l] + $l / 2.0}]
+            }
+            foreach finger $fingers {
                 set x0 [prims::gate_left $finger $l]
                 prims::rrect poly $x0 $w [expr {$x0 + $l}] $gate_y
             }
-            prims::gate_strap $l $g [expr {$g + 1}] $x $gate_y
+            prims::gate_strap $l [lindex $fingers 0] [lindex $fingers end] $x $gate_y
             prims::mcon_at $x $gate_y
             prims::stripe $x [expr {$gate_y - $half - 0.06}] [expr {$track + $via_reach}]
             prims::via1_at $x $track
             dict lappend taps $net [prims::to_global $track] [prims::to_global_x $x]
+            incr g [llength $fingers]
         }
 
         # dummy gates tied to the ring through li
@@ -317,14 +408,27 @@ proc mirror {cell parameters} {
     for {set i 0} {$i < [llength $ratio]} {incr i} {
         dict set gate_tracks $i [list [mirror::unit_gate $input] $gate_track]
     }
-    set unit_islands [mirror::row_plan $order $unit_drains $dummies]
-    set length [mirror::islands_length $info $l $unit_islands]
+    set unit_sizes {}
+    for {set i 0} {$i < [llength $ratio]} {incr i} {
+        dict set unit_sizes $i [list $w $l]
+    }
+    if {$islands} {
+        set unit_islands [mirror::island_plan $order [lrepeat [llength $ratio] s] $unit_drains $dummies]
+    } else {
+        set unit_islands [mirror::row_plan $order $unit_drains $dummies]
+    }
+    set length [mirror::islands_length $info $unit_sizes $unit_islands]
 
     # the shorter row is centred over the longer
     if {$cascoded} {
         set cascode_info [dict get $prims::devices $cascode_device]
-        set cascode_islands [mirror::cascode_plan $order $nets $dummies]
-        set cascode_length [mirror::islands_length $cascode_info $cascode_l $cascode_islands]
+        set cascode_sizes [mirror::cascode_sizes $parameters]
+        if {$islands} {
+            set cascode_islands [mirror::island_plan $order [mirror::inner $nets] $nets $dummies]
+        } else {
+            set cascode_islands [mirror::cascode_plan $order $nets $dummies]
+        }
+        set cascode_length [mirror::islands_length $cascode_info $cascode_sizes $cascode_islands]
         set width [expr {max($length, $cascode_length)}]
         set unit_start [prims::snap [expr {($width - $length) / 2.0}]]
         set cascode_start [prims::snap [expr {($width - $cascode_length) / 2.0}]]
@@ -332,7 +436,7 @@ proc mirror {cell parameters} {
         set width $length
         set unit_start 0.0
     }
-    lassign [mirror::draw_islands $info $w $l $unit_islands $origin 1 $tracks $gate_tracks \
+    lassign [mirror::draw_islands $info $unit_sizes $unit_islands $origin 1 $tracks $gate_tracks \
         $dummies [prims::snap [expr {$bottom - $ring_w / 2.0}]] $unit_start] right taps
     set top [expr {$origin + $gate_track + $margin}]
 
@@ -340,18 +444,19 @@ proc mirror {cell parameters} {
     # gate track and its source and drain tracks above
     if {$cascoded} {
         set gate_nets [lsort -unique [lmap i [dict keys $gate_tracks] {mirror::cascode_gate $input $i}]]
+        set widest [tcl::mathfunc::max {*}[lmap size [dict values $cascode_sizes] {lindex $size 0}]]
         set gate_tracks {}
         for {set i 0} {$i < [llength $ratio]} {incr i} {
             set net [mirror::cascode_gate $input $i]
-            set track [expr {$cascode_w + $mirror::gate_track + [lsearch $gate_nets $net] * $pitch}]
+            set track [expr {$widest + $mirror::gate_track + [lsearch $gate_nets $net] * $pitch}]
             dict set gate_tracks $i [list $net $track]
         }
-        set lowest [expr {$cascode_w + $mirror::gate_track + ([llength $gate_nets] - 1) * $pitch}]
+        set lowest [expr {$widest + $mirror::gate_track + ([llength $gate_nets] - 1) * $pitch}]
         set cascode_origin [expr {$origin + $gate_track + $pitch + $lowest}]
         set tracks [mirror::track_plan [concat [mirror::inner $nets] $nets]]
         set top [expr {$cascode_origin - [lindex $tracks end] + $margin}]
         set edge [prims::snap [expr {$cascode_origin - $top - $ring_w / 2.0}]]
-        lassign [mirror::draw_islands $cascode_info $cascode_w $cascode_l $cascode_islands \
+        lassign [mirror::draw_islands $cascode_info $cascode_sizes $cascode_islands \
             $cascode_origin -1 $tracks $gate_tracks $dummies $edge $cascode_start] right cascode_taps
         dict for {net list} $cascode_taps {
             dict lappend taps $net {*}$list

@@ -39,6 +39,28 @@ variant mim_4x4_ab_w5_l5            mim_array   {w 5 l 5 rows 4 columns 4 patter
 variant mim_6x6_w6p5_l6p5           mim_array   {w 6.5 l 6.5 rows 6 columns 6 pattern one}
 variant mim_4x6_w6p5_l6p5           mim_array   {w 6.5 l 6.5 rows 4 columns 6 pattern one}
 
+# The chopped OTA at its schematic's sizes
+variant diffpair_n_w5_l1_nf16       diffpair    {device nfet_01v8_lvt w 5 l 1 fingers 16 pattern {ABBA BAAB} dummies 2 bulk vss}
+variant mirror_p_1to4_w9p6_l1p5_cas mirror      {device pfet_01v8_lvt w 4.8 l 1.5 fingers 2 ratio {1 4} dummies 2 bulk vdd cascode_device pfet_01v8_lvt cascode_w 8 cascode_l 1 input_cascode_w 16 input_cascode_l 0.5}
+variant mirror_n_1to1_w18_l3_cas20  mirror      {device nfet_01v8_lvt w 4.5 l 3 fingers 4 ratio {1 1} dummies 2 bulk vss cascode_device nfet_03v3_nvt cascode_w 5 cascode_l 0.9}
+variant mim_5x8_w6p5_l6p5_bare      mim_array   {w 6.5 l 6.5 rows 5 columns 8 pattern one dummies 0}
+
+# OTA bias: the reference's copies, the PMOS copies into the replicas, the
+# vcm and vcg legs, the native cascode bias, the triode replica and the vcpd
+# servo. A single device is a mirror with its gate a port.
+variant mirror_n_1to1x4_w0p42_l0p35 mirror      {device nfet_01v8_lvt w 0.42 l 0.35 fingers 1 ratio {1 1 1 1 1} dummies 1 bulk vss}
+variant mirror_p_1to1to1to2_w2p1_l4 mirror      {device pfet_01v8_lvt w 2.1 l 4 fingers 1 ratio {1 1 1 2} dummies 1 bulk vdd}
+variant mirror_n_gate_1_w40_l1      mirror      {device nfet_01v8_lvt w 5 l 1 fingers 8 ratio {1} dummies 2 bulk vss input gate}
+variant mirror_n_gate_1_w80_l1      mirror      {device nfet_01v8_lvt w 5 l 1 fingers 16 ratio {1} dummies 2 bulk vss input gate}
+variant mirror_n_gate_1_w0p42_l0p35 mirror      {device nfet_01v8_lvt w 0.42 l 0.35 fingers 1 ratio {1} dummies 1 bulk vss input gate}
+variant mirror_n_gate_2_w0p42_l0p35 mirror      {device nfet_01v8_lvt w 0.42 l 0.35 fingers 1 ratio {2} dummies 1 bulk vss input gate}
+variant mirror_nvt_gate_1_w0p42_l0p9_cas mirror {device nfet_03v3_nvt w 0.42 l 0.9 fingers 1 ratio {1} dummies 1 bulk vss input gate cascode_device nfet_03v3_nvt cascode_w 0.42 cascode_l 0.9}
+variant mirror_p_gate_1_w0p65_l1p5  mirror      {device pfet_01v8_lvt w 0.65 l 1.5 fingers 1 ratio {1} dummies 1 bulk vdd input gate}
+variant mirror_p_gate_1_w8_l1        mirror      {device pfet_01v8_lvt w 4 l 1 fingers 2 ratio {1} dummies 1 bulk vdd input gate}
+variant mirror_p_gate_1_w4p8_l1p5_cas mirror    {device pfet_01v8_lvt w 4.8 l 1.5 fingers 1 ratio {1} dummies 1 bulk vdd input gate cascode_device pfet_01v8_lvt cascode_w 16 cascode_l 0.5}
+variant mirror_p_1to1_w1_l1         mirror      {device pfet_01v8_lvt w 1 l 1 fingers 1 ratio {1 1} dummies 1 bulk vdd}
+variant diffpair_n_w0p42_l8_nf1     diffpair    {device nfet_01v8_lvt w 0.42 l 8 fingers 1 pattern AB dummies 1 bulk vss}
+
 # OTA switch banks at the chopped schematic's sizes. The transmission gates
 # take their complement from 1/1 PMOS over 0.42/0.35 NMOS inverters, the
 # steer's wide gates from 4/1 over 2/0.35.

@@ -24,7 +24,8 @@ proc spice::guard_ring {cell parameters} {
 }
 
 # Each device has its fingers; every row has its dummies at both ends, with
-# drain and source on the pair's source and the gate on the bulk.
+# drain and source on the outermost region (the pair's source, or a one-finger
+# pair's drains) and the gate on the bulk.
 proc spice::diffpair {cell parameters} {
     set parameters [diffpair::check $parameters]
     dict with parameters {}
@@ -34,9 +35,11 @@ proc spice::diffpair {cell parameters} {
             lappend lines [device_line "M[string toupper $side]$i" d$side g$side s $bulk $device $w $l]
         }
     }
-    set count [expr {2 * $dummies * [llength $pattern]}]
-    for {set i 1} {$i <= $count} {incr i} {
-        lappend lines [device_line MD$i s $bulk s $bulk $device $w $l]
+    set count [expr {$dummies * [llength $pattern]}]
+    lassign [diffpair::end_nets $unit_fingers] left right
+    for {set i 1} {$i <= 2 * $count} {incr i} {
+        set net [expr {$i <= $count ? $left : $right}]
+        lappend lines [device_line MD$i $net $bulk $net $bulk $device $w $l]
     }
     lappend lines ".ends"
     return $lines
@@ -45,6 +48,8 @@ proc spice::diffpair {cell parameters} {
 # Every finger of every ratio entry is a device, and so is each finger of
 # its cascode. The unit row's dummies sit on the source with their gates on
 # the bulk; the cascode row's sit on the source of the cascode beside them.
+# On one-finger islands the right-hand dummies sit on the last island's
+# outer net instead.
 proc spice::mirror {cell parameters} {
     set parameters [mirror::check $parameters]
     dict with parameters {}
@@ -52,6 +57,9 @@ proc spice::mirror {cell parameters} {
     set cascoded [mirror::cascoded $parameters]
     set gate [mirror::unit_gate $input]
     set lines [list ".subckt $cell [join [mirror::ports $parameters]]"]
+    if {$cascoded} {
+        set sizes [mirror::cascode_sizes $parameters]
+    }
     set index 0
     foreach net $nets entry $ratio {
         set name [string toupper $net]
@@ -61,21 +69,35 @@ proc spice::mirror {cell parameters} {
         }
         if {$cascoded} {
             set cascode_gate [mirror::cascode_gate $input $index]
+            lassign [dict get $sizes $index] size_w size_l
             for {set i 1} {$i <= $entry * $fingers} {incr i} {
                 lappend lines [device_line MC${name}_$i $net $cascode_gate $drain $bulk \
-                    $cascode_device $cascode_w $cascode_l]
+                    $cascode_device $size_w $size_l]
             }
         }
         incr index
     }
+    set first [lindex $order 0]
+    set final [lindex $order end]
+    set right [expr {$islands ? [lindex $nets $final] : "s"}]
+    if {$islands && $cascoded} {
+        set right "[lindex $nets $final]_mid"
+    }
     for {set i 1} {$i <= 2 * $dummies} {incr i} {
-        lappend lines [device_line MD$i s $bulk s $bulk $device $w $l]
+        set net [expr {$i <= $dummies ? "s" : $right}]
+        lappend lines [device_line MD$i $net $bulk $net $bulk $device $w $l]
     }
     if {$cascoded} {
-        set neighbour "[lindex $nets [lindex $order 0]]_mid"
         for {set i 1} {$i <= 2 * $dummies} {incr i} {
-            lappend lines [device_line MCD$i $neighbour $bulk $neighbour $bulk \
-                $cascode_device $cascode_w $cascode_l]
+            if {$i <= $dummies} {
+                set index $first
+                set net "[lindex $nets $first]_mid"
+            } else {
+                set index $final
+                set net [expr {$islands ? [lindex $nets $final] : "[lindex $nets $final]_mid"}]
+            }
+            lassign [dict get $sizes $index] size_w size_l
+            lappend lines [device_line MCD$i $net $bulk $net $bulk $cascode_device $size_w $size_l]
         }
     }
     lappend lines ".ends"

@@ -36,10 +36,23 @@ set gated {
     n_gate_4        mirror_n_gate_4_w0p42_l0p35 {4} 1
 }
 
+# cells of the OTA's own sizes, which the benches also hold and signoff alone
+# measures
+set ota_pairs {diffpair_n_w5_l1_nf16 diffpair_n_w0p42_l8_nf1}
+set ota_mirrors {
+    mirror_p_1to4_w9p6_l1p5_cas mirror_n_1to1_w18_l3_cas20
+    mirror_n_1to1x4_w0p42_l0p35 mirror_p_1to1to1to2_w2p1_l4 mirror_p_1to1_w1_l1
+    mirror_n_gate_1_w40_l1 mirror_n_gate_1_w80_l1
+    mirror_n_gate_1_w0p42_l0p35 mirror_n_gate_2_w0p42_l0p35
+    mirror_nvt_gate_1_w0p42_l0p9_cas mirror_p_gate_1_w0p65_l1p5
+    mirror_p_gate_1_w8_l1 mirror_p_gate_1_w4p8_l1p5_cas
+}
+
 # cells each bench instantiates
 set bench_cells [dict create \
-    dp [lmap {tag cell fingers model cm} $pairs {set cell}] \
-    mirror [lmap {tag cell ratios fingers} [concat $mirrors $cascoded $gated] {set cell}] \
+    dp [concat [lmap {tag cell fingers model cm} $pairs {set cell}] $ota_pairs] \
+    mirror [concat [lmap {tag cell ratios fingers} [concat $mirrors $cascoded $gated] {set cell}] \
+        $ota_mirrors] \
     rout {mirror_p_1to4_w6p4_l1p5_cas mirror_p_1to4_w6p4_l1p5 mirror_n_1to1_w18_l3_cas}]
 
 # Run a bench deck with its sources replaced as asked; returns the printed figures
@@ -355,11 +368,24 @@ proc symbol_fits {symbol cell} {
 }
 
 foreach {symbol cell} {
-    mirror.sym      mirror_p_1to4_w6p4_l1p5
-    mirror2.sym     mirror_n_1to1to4_w2_l1
-    mirror_cas.sym  mirror_p_1to4_w6p4_l1p5_cas
-    mirror_cas.sym  mirror_n_1to1_w18_l3_cas
-    mirror_gate.sym mirror_n_gate_4_w0p42_l0p35
+    mirror.sym          mirror_p_1to4_w6p4_l1p5
+    mirror2.sym         mirror_n_1to1to4_w2_l1
+    mirror_cas.sym      mirror_p_1to4_w6p4_l1p5_cas
+    mirror_cas.sym      mirror_n_1to1_w18_l3_cas
+    mirror_gate.sym     mirror_n_gate_4_w0p42_l0p35
+    mirror_cas.sym      mirror_p_1to4_w9p6_l1p5_cas
+    mirror_cas.sym      mirror_n_1to1_w18_l3_cas20
+    mirror.sym          mirror_p_1to1_w1_l1
+    mirror3.sym         mirror_p_1to1to1to2_w2p1_l4
+    mirror4.sym         mirror_n_1to1x4_w0p42_l0p35
+    mirror_gate.sym     mirror_n_gate_1_w40_l1
+    mirror_gate.sym     mirror_n_gate_1_w80_l1
+    mirror_gate.sym     mirror_n_gate_1_w0p42_l0p35
+    mirror_gate.sym     mirror_n_gate_2_w0p42_l0p35
+    mirror_gate_cas.sym mirror_nvt_gate_1_w0p42_l0p9_cas
+    mirror_gate.sym     mirror_p_gate_1_w0p65_l1p5
+    mirror_gate.sym     mirror_p_gate_1_w8_l1
+    mirror_gate_cas.sym mirror_p_gate_1_w4p8_l1p5_cas
 } {
     test symbol-$cell "$symbol fits the ports of $cell" -body {
         symbol_fits [file join $root xschem $symbol] $cell

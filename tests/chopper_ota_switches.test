@@ -49,6 +49,7 @@ set roles {n "NMOS halves" p "PMOS halves" inv_n "NMOS inverters" inv_p "PMOS in
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root prims chopper.tcl]
+source [file join $root checks device_map.tcl]
 
 set netlist [file join $root build spice chopper_ota.spice]
 if {![file exists $netlist]} {
@@ -60,32 +61,11 @@ set real [read $file]
 close $file
 set variants [prims::variants]
 
-# Device lines of a netlist as name -> {model parameters}. Parameter names
-# are lower case and values lose their quotes.
+# Device lines of a netlist as name -> {model parameters}
 proc read_devices {text} {
-    set text [string map [list \r ""] $text]
-    regsub -all {\n\+} $text " " text
-    set devices {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {![regexp -nocase {^[xm]} $line]} {
-            continue
-        }
-        set positional {}
-        foreach word [regexp -all -inline {\S+} $line] {
-            if {[string first = $word] >= 0} {
-                break
-            }
-            lappend positional $word
-        }
-        set model [expr {[llength $positional] > 1 ? [lindex $positional end] : ""}]
-        set parameters {}
-        foreach {-> key value} [regexp -all -inline {([A-Za-z_]\w*)=('[^']*'|"[^"]*"|\S+)} $line] {
-            dict set parameters [string tolower $key] [string trim $value {'"}]
-        }
-        dict set devices [lindex $positional 0] [list $model $parameters]
+    dict map {name entry} [device_map::read_devices $text] {
+        list [lindex $entry 0] [lindex $entry 2]
     }
-    return $devices
 }
 
 proc same_value {value wanted} {

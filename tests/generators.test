@@ -56,6 +56,22 @@ test pair-fingers-two-rows "4 fingers cannot fill ABBA over BAAB" \
 test pair-fingers-eight "8 fingers fill ABBA with four-finger units" \
     -body {try_pair fingers 8} -result drawn
 
+test pair-one-finger "a one-finger pair is drawn as AB" \
+    -body {stubs::reset; catch {diffpair t [dict replace $::pair pattern AB fingers 1 w 0.42 l 8]} m; set m} -result t
+test pair-one-finger-abba "one finger a device cannot fill ABBA" \
+    -body {try_pair fingers 1} -match glob -result "diffpair: parameter 'fingers' = 1 cannot form pattern 'ABBA'*multiple of 4"
+test pair-one-finger-rows "one finger a device cannot fill AB over BA" \
+    -body {stubs::reset; catch {diffpair t [dict replace $::pair pattern {AB BA} fingers 1]} m; set m} \
+    -match glob -result "diffpair: parameter 'fingers' = 1 cannot form*multiple of 4"
+test pair-ab-two "AB at two fingers a device is not common-centroid" \
+    -body {stubs::reset; catch {diffpair t [dict replace $::pair pattern AB fingers 2]} m; set m} \
+    -match glob -result "diffpair: parameter 'pattern' = 'AB' is not common-centroid"
+test pair-fingers-none "no fingers" \
+    -body {try_pair fingers 0} -match glob -result "diffpair: parameter 'fingers' = 0 is below the minimum of 1"
+test pair-one-finger-plan "a one-finger pair: drains outside, the source shared, dummies on the drains" \
+    -body {diffpair::row_plan AB 1 2} \
+    -result {{dummy dummy A B dummy dummy} {da da da s db db db}}
+
 # patterns
 
 test pair-not-centroid "ABAB is not common-centroid" \

@@ -96,6 +96,13 @@ test mim-pattern-y "groups one above the other are not common-centroid" \
     -body {try_array pattern {AAAA AAAA BBBB BBBB}} -match glob -result "*'pattern'*is not common-centroid (group A)"
 test mim-pattern-unequal "a 1 to 3 split about the centre is common-centroid" \
     -body {try_array pattern {BBBB BABB BBAB BBBB}} -result drawn
+test mim-dummies-none "no dummy ring" -body {try_array pattern one dummies 0} -result drawn
+test mim-dummies-two "a dummy setting that is neither 0 nor 1" \
+    -body {try_array dummies 2} -match glob -result "mim_array: parameter 'dummies' = '2' must be 1*"
+test mim-dummies-garbled "a dummy setting that is no number" \
+    -body {try_array dummies yes} -match glob -result "mim_array: parameter 'dummies' = 'yes' must be 1*"
+test mim-dummies-default "a ring of dummies unless told otherwise" \
+    -body {dict get [mim_array::check $::array] dummies} -result 1
 test mim-pattern-one "one group by name" -body {try_array pattern one rows 3 columns 5} -result drawn
 test mim-pattern-name "a pattern name that does not exist" \
     -body {try_array pattern two} -match glob -result "mim_array: parameter 'pattern' = 'two' must be one or*"
@@ -106,7 +113,7 @@ test mim-missing "a missing parameter" \
     -body {stubs::reset; catch {mim_array t [dict remove $::array pattern]} m; set m} \
     -result "mim_array: parameter 'pattern' is missing"
 test mim-unknown "an unknown parameter" \
-    -body {try_array dummies 2} -result "mim_array: parameter 'dummies' is not a parameter of mim_array"
+    -body {try_array ring 0} -result "mim_array: parameter 'ring' is not a parameter of mim_array"
 
 # placement
 

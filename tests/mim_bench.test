@@ -17,6 +17,7 @@ set groups {
     c_4x4_b_pf mim_4x4_ab_w5_l5  5   8
     c_6x6_pf   mim_6x6_w6p5_l6p5 6.5 36
     c_4x6_pf   mim_4x6_w6p5_l6p5 6.5 24
+    c_5x8_pf   mim_5x8_w6p5_l6p5_bare 6.5 40
 }
 
 # Run the bench with its deck and schematics changed as asked; returns the

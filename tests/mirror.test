@@ -54,8 +54,23 @@ test mirror-ratio-two-outputs "1:1:4 with four-finger units is drawn" \
 
 # fingers against the ratio
 
-test mirror-fingers-odd "a one-finger input cannot share its drain" \
-    -body {try_mirror fingers 1} -match glob -result "mirror: parameter 'fingers' = 1 gives 1 x 1 fingers*"
+test mirror-fingers-odd "a three-finger input cannot share its drain" \
+    -body {try_mirror fingers 3} -match glob -result "mirror: parameter 'fingers' = 3 gives 1 x 3 fingers*"
+test mirror-fingers-one "a one-finger input is drawn on islands of its own" \
+    -body {try_mirror fingers 1 w 0.42} -result drawn
+test mirror-islands-even "one-finger units with even entries stay in one row of pairs" \
+    -body {dict get [mirror::check [dict replace $::unit fingers 1 ratio {2 4}]] islands} -result 0
+test mirror-islands-odd "an odd entry of one-finger units puts every finger on an island" \
+    -body {
+        set parameters [mirror::check [dict replace $::unit fingers 1 ratio {1 1 1 2}]]
+        list [dict get $parameters islands] [dict get $parameters order]
+    } -result {1 {3 0 1 2 3}}
+test mirror-island-plan "islands from source to drain, dummies on the outer nets of the end islands" \
+    -body {mirror::island_plan {1 0 1} {s s} {in out1} 2} \
+    -result {{{dummy dummy 1} {s s s out1}} {0 {s in}} {{1 dummy dummy} {s out1 out1 out1}}}
+test mirror-island-plan-turned "the same islands with the devices the other way round" \
+    -body {mirror::island_plan {0 1 0} {s s} {in out1} 1} \
+    -result {{{dummy 0} {s s in}} {1 {s out1}} {{0 dummy} {s in in}}}
 test mirror-fingers-centre "two devices with an odd number of pairs" \
     -body {try_mirror ratio {1 1 4}} -match glob -result "mirror: parameter 'fingers' = 2 leaves 2 devices with an odd number*"
 
@@ -156,6 +171,33 @@ test mirror-cascode-islands "a 1:1:4 cascode row: one diffusion a run of one dev
         }
     } -result {{{2 dummy} {out2 out2_mid} 3} {0 {in in_mid} 2} {2 {out2 out2_mid} 2} {1 {out1 out1_mid} 2} {2 {out2 out2_mid} 8} {1 {out1 out1_mid} 2} {2 {out2 out2_mid} 2} {0 {in in_mid} 2} {{2 dummy} {out2 out2_mid} 3}}
 
+# the diode's own cascode size
+
+set own {input_cascode_w 8 input_cascode_l 0.5}
+
+test mirror-input-cascode "the OTA load with a diode cascode of its own size is drawn" \
+    -body {try_mirror {*}$cascode {*}$own} -result drawn
+test mirror-input-cascode-alone "an own diode cascode size on a mirror without cascodes" \
+    -body {try_mirror {*}$own} \
+    -result "mirror: parameter 'input_cascode_w' needs a cascode row (cascode_device, cascode_w and cascode_l)"
+test mirror-input-cascode-gate "an own diode cascode size with the gate a port" \
+    -body {try_mirror {*}$cascode {*}$own input gate} -match glob \
+    -result "mirror: parameter 'input_cascode_w' needs a diode input*"
+test mirror-input-cascode-width-only "an own diode cascode width with no length" \
+    -body {try_mirror {*}$cascode input_cascode_w 8} -result "mirror: parameter 'input_cascode_l' is missing"
+test mirror-input-cascode-short "an own diode cascode L just below 0.35 um" \
+    -body {try_mirror {*}$cascode {*}$own input_cascode_l 0.345} \
+    -result "mirror: parameter 'input_cascode_l' = 0.345 is below the minimum of 0.35 um"
+test mirror-input-cascode-narrow "an own diode cascode W just below 0.42 um" \
+    -body {try_mirror {*}$cascode {*}$own input_cascode_w 0.415} -match glob \
+    -result "mirror: parameter 'input_cascode_w' = 0.415 is below*"
+test mirror-input-cascode-garbled "an own diode cascode width that is no number" \
+    -body {try_mirror {*}$cascode {*}$own input_cascode_w 8u} -match glob \
+    -result "mirror: parameter 'input_cascode_w' must be a number*"
+test mirror-cascode-sizes "the diode's cascode at its own size, the copies' at the row's" \
+    -body {mirror::cascode_sizes [mirror::check [dict merge $::unit $cascode $own]]} \
+    -result {0 {8 0.5} 1 {6 1}}
+
 # gate input
 
 test mirror-input-gate "four units with the gate a port" \
@@ -181,13 +223,14 @@ test mirror-order-4to1 "4:1 with the entries the other way round" \
     -body {mirror::order {4 1}} -result {0 0 1 0 0}
 test mirror-order-1to1 "1:1 of two pairs each is ABBA" \
     -body {mirror::order {2 2}} -result {0 1 1 0}
-test mirror-centroids "every shipped variant has every centroid at the centre" -body {
+test mirror-centroids "every shipped variant in one row has every centroid at the centre" -body {
     set offsets {}
     foreach entry [prims::variants] {
         lassign $entry cell primitive parameters
         if {$primitive ne "mirror"} continue
-        set order [dict get [mirror::check $parameters] order]
-        foreach offset [centroid_offsets $order] {
+        set parameters [mirror::check $parameters]
+        if {[dict get $parameters islands]} continue
+        foreach offset [centroid_offsets [dict get $parameters order]] {
             if {abs($offset) > 1e-9} {
                 lappend offsets "$cell $offset"
             }
@@ -195,6 +238,28 @@ test mirror-centroids "every shipped variant has every centroid at the centre" -
     }
     set offsets
 } -result {}
+
+# One-finger devices have no common centroid with each other, so on islands
+# only the devices with an even finger count are held to the centre.
+test mirror-centroids-islands "shipped island variants: even devices at the centre, odd ones listed" -body {
+    set result {}
+    foreach entry [prims::variants] {
+        lassign $entry cell primitive parameters
+        if {$primitive ne "mirror"} continue
+        set parameters [mirror::check $parameters]
+        if {![dict get $parameters islands]} continue
+        set odd {}
+        foreach offset [centroid_offsets [dict get $parameters order]] entry [dict get $parameters ratio] {
+            if {$entry % 2} {
+                lappend odd $entry
+            } elseif {abs($offset) > 1e-9} {
+                lappend result "$cell $offset"
+            }
+        }
+        lappend result "$cell [llength $odd]"
+    }
+    set result
+} -result {{mirror_n_1to1x4_w0p42_l0p35 5} {mirror_p_1to1to1to2_w2p1_l4 3} {mirror_n_gate_1_w0p42_l0p35 1} {mirror_nvt_gate_1_w0p42_l0p9_cas 1} {mirror_p_gate_1_w0p65_l1p5 1} {mirror_p_gate_1_w4p8_l1p5_cas 1} {mirror_p_1to1_w1_l1 2}}
 test mirror-centroids-odd "an uneven ratio whose counts differ in both orders" -body {
     list [centroid_offsets [mirror::order {3 6}]] [centroid_offsets [mirror::order {6 3}]]
 } -result {{0.0 0.0} {0.0 0.0}}

@@ -67,6 +67,27 @@ test writer-cascode-native "the NMOS mirror's cascodes are natives on the substr
         list [count {^XMC(IN|OUT1)_\d+ \S+ \S+ \S+ vss sky130_fd_pr__nfet_03v3_nvt W=3 L=0.9$} $text] \
              [count {^XMCD\d+ in_mid vss in_mid vss sky130_fd_pr__nfet_03v3_nvt } $text]
     } -result {8 4}
+test writer-input-cascode "the OTA's cascoded load: the diode's cascode at its own size" \
+    -body {
+        set text [netlist mirror_p_1to4_w9p6_l1p5_cas]
+        list [count {^XMCIN_\d+ in casc_in in_mid vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5$} $text] \
+             [count {^XMCOUT1_\d+ out1 casc out1_mid vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1$} $text] \
+             [count {^XMIN_\d+ in_mid in s vdd sky130_fd_pr__pfet_01v8_lvt W=4.8 L=1.5$} $text] \
+             [count {^XMOUT1_\d+ out1_mid in s vdd sky130_fd_pr__pfet_01v8_lvt W=4.8 L=1.5$} $text]
+    } -result {2 8 2 8}
+test writer-islands "the PMOS bias copies: one finger a unit, right-hand dummy on the last island's drain" \
+    -body {
+        set text [netlist mirror_p_1to1to1to2_w2p1_l4]
+        list [count {^XMIN_1 in in s vdd } $text] [count {^XMOUT3_\d+ out3 in s vdd } $text] \
+             [count {^XMD1 s vdd s vdd } $text] [count {^XMD2 out3 vdd out3 vdd } $text] [count {^X} $text]
+    } -result {1 2 1 1 7}
+test writer-one-finger-pair "the servo's pair: one finger a device, dummies on the drains" \
+    -body {
+        set text [netlist diffpair_n_w0p42_l8_nf1]
+        list [count {^XMA1 da ga s vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8$} $text] \
+             [count {^XMB1 db gb s vss } $text] [count {^XMD1 da vss da vss } $text] \
+             [count {^XMD2 db vss db vss } $text] [count {^X} $text]
+    } -result {1 1 1 1 4}
 test writer-gate-input "the tail: four units with the gate a port" \
     -body {
         set text [netlist mirror_n_gate_4_w0p42_l0p35]

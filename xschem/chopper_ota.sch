@@ -94,12 +94,12 @@ C {lab_pin.sym} 1480 -200 0 0 {name=p66 lab=vcp}
 C {lab_pin.sym} 1520 -170 0 1 {name=p67 lab=vcp}
 C {lab_pin.sym} 1520 -200 0 1 {name=p68 lab=vdd}
 T {Diode-side cascode bias: a replica of the diode branch, servoed onto the copies' triode node} 1800 -660 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=MRL W=4.8 L=1.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=MRL W=4.8 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -430 0 1 {name=p235 lab=vdd}
 C {lab_pin.sym} 1780 -400 0 0 {name=p236 lab=rep_a}
 C {lab_pin.sym} 1820 -370 0 1 {name=p237 lab=rep_mid}
 C {lab_pin.sym} 1820 -400 0 1 {name=p238 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -200 0 0 {name=MRC W=16 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -200 0 0 {name=MRC W=16 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 1 {name=p239 lab=rep_mid}
 C {lab_pin.sym} 1780 -200 0 0 {name=p240 lab=vcpd}
 C {lab_pin.sym} 1820 -170 0 1 {name=p241 lab=rep_a}
@@ -207,17 +207,17 @@ C {lab_pin.sym} 1580 800 0 0 {name=p134 lab=phi2}
 C {lab_pin.sym} 1620 830 0 1 {name=p135 lab=vss}
 C {lab_pin.sym} 1620 800 0 1 {name=p136 lab=vss}
 T {PMOS loads with their 1:4 copies} 0 1000 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=M2A W=9.6 L=1.5 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=M2A W=9.6 L=1.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=p137 lab=vdd}
 C {lab_pin.sym} -20 1100 0 0 {name=p138 lab=load_a}
 C {lab_pin.sym} 20 1130 0 1 {name=p139 lab=load_a_mid}
 C {lab_pin.sym} 20 1100 0 1 {name=p140 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MC2A W=32 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MC2A W=32 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=p141 lab=load_a_mid}
 C {lab_pin.sym} -20 1300 0 0 {name=p142 lab=vcpd}
 C {lab_pin.sym} 20 1330 0 1 {name=p143 lab=load_a}
 C {lab_pin.sym} 20 1300 0 1 {name=p144 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1100 0 0 {name=M2C W=9.6 L=1.5 nf=3 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1100 0 0 {name=M2C W=9.6 L=1.5 nf=2 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1070 0 1 {name=p145 lab=vdd}
 C {lab_pin.sym} 180 1100 0 0 {name=p146 lab=load_a}
 C {lab_pin.sym} 220 1130 0 1 {name=p147 lab=inj_mirror}
@@ -227,17 +227,17 @@ C {lab_pin.sym} 220 1270 0 1 {name=p149 lab=inj_mirror}
 C {lab_pin.sym} 180 1300 0 0 {name=p150 lab=vcp}
 C {lab_pin.sym} 220 1330 0 1 {name=p151 lab=mirror_in}
 C {lab_pin.sym} 220 1300 0 1 {name=p152 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1100 0 0 {name=M2B W=9.6 L=1.5 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1100 0 0 {name=M2B W=9.6 L=1.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1070 0 1 {name=p153 lab=vdd}
 C {lab_pin.sym} 480 1100 0 0 {name=p154 lab=load_b}
 C {lab_pin.sym} 520 1130 0 1 {name=p155 lab=load_b_mid}
 C {lab_pin.sym} 520 1100 0 1 {name=p156 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1300 0 0 {name=MC2B W=32 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1300 0 0 {name=MC2B W=32 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1270 0 1 {name=p157 lab=load_b_mid}
 C {lab_pin.sym} 480 1300 0 0 {name=p158 lab=vcpd}
 C {lab_pin.sym} 520 1330 0 1 {name=p159 lab=load_b}
 C {lab_pin.sym} 520 1300 0 1 {name=p160 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1100 0 0 {name=M2D W=9.6 L=1.5 nf=3 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1100 0 0 {name=M2D W=9.6 L=1.5 nf=2 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 1070 0 1 {name=p161 lab=vdd}
 C {lab_pin.sym} 680 1100 0 0 {name=p162 lab=load_b}
 C {lab_pin.sym} 720 1130 0 1 {name=p163 lab=copy_d_mid}

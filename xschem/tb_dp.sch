@@ -79,6 +79,50 @@ C {lab_pin.sym} 1250 330 0 0 {name=p42 lab=cmn}
 C {vsource.sym} 1350 300 0 0 {name=Vgb_n_w3 value=0 savecurrent=false}
 C {lab_pin.sym} 1350 270 0 0 {name=p43 lab=gb_n_w3}
 C {lab_pin.sym} 1350 330 0 0 {name=p44 lab=cmn}
+C {diffpair.sym} 1800 0 0 0 {name=Xn_w5 cell=diffpair_n_w5_l1_nf16}
+C {lab_pin.sym} 1700 0 0 0 {name=p45 lab=ga_n_w5}
+C {lab_pin.sym} 1900 0 0 1 {name=p46 lab=gb_n_w5}
+C {lab_pin.sym} 1780 80 0 0 {name=p47 lab=da_n_w5}
+C {lab_pin.sym} 1820 80 0 1 {name=p48 lab=db_n_w5}
+C {lab_pin.sym} 1800 -80 0 0 {name=p49 lab=s_n_w5}
+C {lab_pin.sym} 1860 -80 0 1 {name=p50 lab=0}
+C {isource.sym} 1800 -200 0 0 {name=Itail_n_w5 value=2u}
+C {lab_pin.sym} 1800 -230 0 0 {name=p51 lab=s_n_w5}
+C {gnd.sym} 1800 -170 0 0 {name=l52 lab=0}
+C {vsource.sym} 1650 300 0 0 {name=Vda_n_w5 value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} 1650 270 0 0 {name=p53 lab=da_n_w5}
+C {gnd.sym} 1650 330 0 0 {name=l54 lab=0}
+C {vsource.sym} 1750 300 0 0 {name=Vdb_n_w5 value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} 1750 270 0 0 {name=p55 lab=db_n_w5}
+C {gnd.sym} 1750 330 0 0 {name=l56 lab=0}
+C {vsource.sym} 1850 300 0 0 {name=Vga_n_w5 value=0 savecurrent=false}
+C {lab_pin.sym} 1850 270 0 0 {name=p57 lab=ga_n_w5}
+C {lab_pin.sym} 1850 330 0 0 {name=p58 lab=cmn}
+C {vsource.sym} 1950 300 0 0 {name=Vgb_n_w5 value=0 savecurrent=false}
+C {lab_pin.sym} 1950 270 0 0 {name=p59 lab=gb_n_w5}
+C {lab_pin.sym} 1950 330 0 0 {name=p60 lab=cmn}
+C {diffpair.sym} 2400 0 0 0 {name=Xn_w0p42 cell=diffpair_n_w0p42_l8_nf1}
+C {lab_pin.sym} 2300 0 0 0 {name=p61 lab=ga_n_w0p42}
+C {lab_pin.sym} 2500 0 0 1 {name=p62 lab=gb_n_w0p42}
+C {lab_pin.sym} 2380 80 0 0 {name=p63 lab=da_n_w0p42}
+C {lab_pin.sym} 2420 80 0 1 {name=p64 lab=db_n_w0p42}
+C {lab_pin.sym} 2400 -80 0 0 {name=p65 lab=s_n_w0p42}
+C {lab_pin.sym} 2460 -80 0 1 {name=p66 lab=0}
+C {isource.sym} 2400 -200 0 0 {name=Itail_n_w0p42 value=1u}
+C {lab_pin.sym} 2400 -230 0 0 {name=p67 lab=s_n_w0p42}
+C {gnd.sym} 2400 -170 0 0 {name=l68 lab=0}
+C {vsource.sym} 2250 300 0 0 {name=Vda_n_w0p42 value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} 2250 270 0 0 {name=p69 lab=da_n_w0p42}
+C {gnd.sym} 2250 330 0 0 {name=l70 lab=0}
+C {vsource.sym} 2350 300 0 0 {name=Vdb_n_w0p42 value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} 2350 270 0 0 {name=p71 lab=db_n_w0p42}
+C {gnd.sym} 2350 330 0 0 {name=l72 lab=0}
+C {vsource.sym} 2450 300 0 0 {name=Vga_n_w0p42 value=0 savecurrent=false}
+C {lab_pin.sym} 2450 270 0 0 {name=p73 lab=ga_n_w0p42}
+C {lab_pin.sym} 2450 330 0 0 {name=p74 lab=cmn}
+C {vsource.sym} 2550 300 0 0 {name=Vgb_n_w0p42 value=0 savecurrent=false}
+C {lab_pin.sym} 2550 270 0 0 {name=p75 lab=gb_n_w0p42}
+C {lab_pin.sym} 2550 330 0 0 {name=p76 lab=cmn}
 C {code_shown.sym} -420 620 0 0 {name=control only_toplevel=true value="
 .control
 dc Vgb_p_w6 -0.06 0.06 0.0001
@@ -96,6 +140,16 @@ let idiff_n_w3 = i(Vda_n_w3) - i(Vdb_n_w3)
 meas dc bal_n_w3 when idiff_n_w3=0
 let vos_n_w3_mv = bal_n_w3 * 1000
 print vos_n_w3_mv
+dc Vgb_n_w5 -0.06 0.06 0.0001
+let idiff_n_w5 = i(Vda_n_w5) - i(Vdb_n_w5)
+meas dc bal_n_w5 when idiff_n_w5=0
+let vos_n_w5_mv = bal_n_w5 * 1000
+print vos_n_w5_mv
+dc Vgb_n_w0p42 -0.06 0.06 0.0001
+let idiff_n_w0p42 = i(Vda_n_w0p42) - i(Vdb_n_w0p42)
+meas dc bal_n_w0p42 when idiff_n_w0p42=0
+let vos_n_w0p42_mv = bal_n_w0p42 * 1000
+print vos_n_w0p42_mv
 
 dc Vgb_p_w6 -0.001 0.001 0.0005
 let idiff_p_w6 = i(Vda_p_w6) - i(Vdb_p_w6)
@@ -112,5 +166,15 @@ let idiff_n_w3 = i(Vda_n_w3) - i(Vdb_n_w3)
 let gm_n_w3_us = abs(deriv(idiff_n_w3)[2]) * 1e6
 let vgs_n_w3_mv = (v(ga_n_w3)[2] - v(s_n_w3)[2]) * 1000
 print gm_n_w3_us vgs_n_w3_mv
+dc Vgb_n_w5 -0.001 0.001 0.0005
+let idiff_n_w5 = i(Vda_n_w5) - i(Vdb_n_w5)
+let gm_n_w5_us = abs(deriv(idiff_n_w5)[2]) * 1e6
+let vgs_n_w5_mv = (v(ga_n_w5)[2] - v(s_n_w5)[2]) * 1000
+print gm_n_w5_us vgs_n_w5_mv
+dc Vgb_n_w0p42 -0.001 0.001 0.0005
+let idiff_n_w0p42 = i(Vda_n_w0p42) - i(Vdb_n_w0p42)
+let gm_n_w0p42_us = abs(deriv(idiff_n_w0p42)[2]) * 1e6
+let vgs_n_w0p42_mv = (v(ga_n_w0p42)[2] - v(s_n_w0p42)[2]) * 1000
+print gm_n_w0p42_us vgs_n_w0p42_mv
 .endc
 "}

@@ -44,6 +44,15 @@ C {lab_pin.sym} 2100 60 0 0 {name=p25 lab=bottom_4x6}
 C {vsource.sym} 1900 140 0 0 {name=Vbottom_4x6 value="0 AC 1" savecurrent=false}
 C {lab_pin.sym} 1900 110 0 0 {name=p26 lab=bottom_4x6}
 C {gnd.sym} 1900 170 0 0 {name=l27 lab=0}
+C {mim_array.sym} 2800 0 0 0 {name=X5x8 cell=mim_5x8_w6p5_l6p5_bare}
+C {lab_pin.sym} 2800 -60 0 0 {name=p28 lab=top_5x8}
+C {vsource.sym} 2600 -140 0 0 {name=Vtop_5x8 value=0 savecurrent=false}
+C {lab_pin.sym} 2600 -170 0 0 {name=p29 lab=top_5x8}
+C {gnd.sym} 2600 -110 0 0 {name=l30 lab=0}
+C {lab_pin.sym} 2800 60 0 0 {name=p31 lab=bottom_5x8}
+C {vsource.sym} 2600 140 0 0 {name=Vbottom_5x8 value="0 AC 1" savecurrent=false}
+C {lab_pin.sym} 2600 110 0 0 {name=p32 lab=bottom_5x8}
+C {gnd.sym} 2600 170 0 0 {name=l33 lab=0}
 C {code_shown.sym} -420 320 0 0 {name=control only_toplevel=true value="
 .control
 ac lin 1 1e6 1e6
@@ -59,5 +68,7 @@ let c_6x6_pf = abs(i(Vtop_6x6)) / (2 * pi * 1e6) * 1e12
 print c_6x6_pf
 let c_4x6_pf = abs(i(Vtop_4x6)) / (2 * pi * 1e6) * 1e12
 print c_4x6_pf
+let c_5x8_pf = abs(i(Vtop_5x8)) / (2 * pi * 1e6) * 1e12
+print c_5x8_pf
 .endc
 "}

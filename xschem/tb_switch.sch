@@ -102,7 +102,7 @@ C {code_shown.sym} -400 -700 0 0 {name=sources only_toplevel=false value="
 * works at out, VDD/2 and 100 mV either side, and the cm and short banks at
 * vcg, 0.45 to 0.75 V; sel picks the level of those two.
 Vsup vdd 0 \{vdd\}
-XMload drain_level drain_level vdd vdd sky130_fd_pr__pfet_01v8_lvt W=9.6 L=1.5 nf=3 mult=1
+XMload drain_level drain_level vdd vdd sky130_fd_pr__pfet_01v8_lvt W=9.6 L=1.5 nf=2 mult=1
 Iload drain_level 0 2u
 Vsel sel 0 1
 Bsteer steer_level 0 V = v(vdd) / 2 + 0.1 * (v(sel) - 1)

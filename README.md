@@ -18,9 +18,9 @@ nominal, with every binding row held from 1.1 to 1.5 V and -40 to 125 C.
 | Primitive | File | Drawn now |
 |---|---|---|
 | guard ring | `prims/guard_ring.tcl` | p+ ring in the substrate, n+ ring in an n-well |
-| common-centroid pair | `prims/diffpair.tcl` | ABBA rows, or ABBA over BAAB, with dummies at both ends of every row |
-| ratioed current mirror | `prims/mirror.tcl` | diode or gate input and one or more outputs in one symmetric row of finger pairs (1:4, 1:1, 1:1:4), with an optional cascode row (pfet_01v8_lvt or native) whose inner drains are pins |
-| MIM capacitor array | `prims/mim_array.tcl` | cap_mim_m3_1 units in one or two common-centroid groups with a ring of shorted dummies (0.21 to 3.2 pF) |
+| common-centroid pair | `prims/diffpair.tcl` | ABBA rows, or ABBA over BAAB, with dummies at both ends of every row, and a one-finger AB pair on a shared source |
+| ratioed current mirror | `prims/mirror.tcl` | diode or gate input and one or more outputs in one symmetric row of finger pairs (1:4, 1:1, 1:1:4), one-finger units on islands of their own, with an optional cascode row (pfet_01v8_lvt or native) whose inner drains are pins and whose diode cascode may take its own size |
+| MIM capacitor array | `prims/mim_array.tcl` | cap_mim_m3_1 units in one or two common-centroid groups with a ring of shorted dummies, or without for the OTA's compensation (0.21 to 3.5 pF) |
 | chopper switch bank | `prims/chopper.tcl` | transmission gates, NMOS or PMOS switches as a 2 by 2 swap, a steer to N outputs or a list of single switches, each phase with its own inverter, NMOS in a p+ ring and PMOS in an n+ ring |
 | shared helpers | `prims/draw.tcl` | finger rows, contacts, vias, tracks and pins |
 
@@ -30,16 +30,19 @@ entered there, including its three-phase switch matrix and the gates' own
 bias leg `vcg`. Its benches are the `xschem/tb_*.sch` testbenches that
 `signoff/chopper_ota.toml` names: the static benches hold `phi1` high, and
 `tb_chop.sch` runs the paper's injection test in its short form.
-`doc/design_review.rst` records the sizing. Each of its switch banks is a
-shipped `chopper` variant at the same sizes, and the block's layout is not
-drawn yet.
+`doc/design_review.rst` records the sizing. Every one of its 85 devices is a
+unit of a shipped variant at the same size, which the device map
+`blocks/chopper_ota/devices.tcl` names and `checks/device_map.tcl` checks
+against the schematic's netlist and the variant table. The block's layout is
+not drawn yet.
 
 The variants are listed in `prims/variants.tcl`. An illegal parameter (an L
 below 0.35 um, a W below 0.42 um, a finger count that cannot form the
 pattern, a ratio entry below 1, a cascode of the other polarity, a bulk named as
 one of the cell's ports,
 a MIM unit outside 2 to 30 um, a MIM group off the array's centre, a steer to
-fewer than two outputs, an unknown switch mode or type)
+fewer than two outputs, an unknown switch mode or type, a diode cascode size
+without a cascode row or with the gate a port)
 stops the generator with an error that names
 the parameter, before anything is drawn. `doc/prims.md` describes each
 primitive and its characterisation. `prims/outlines.txt` lists the bounding
@@ -73,7 +76,8 @@ Nothing under `build/` is committed.
 |---|---|
 | `prims/` | generators, drawing helpers, the variant table, the schematic writer and the outline table with its writer |
 | `xschem/` | symbols, the OTA's schematic, testbench schematics and the xschemrc that loads the kit's |
-| `checks/` | our own checks (`ring_net.tcl` checks a lone guard ring's net, `guard_ring_rule.py` requires every transistor to sit in a closed tap ring of its own type, and every ring of a cell without transistors to be closed, `pending_stretch.tcl` requires every missed stretch row of a sign-off run in `signoff/pending`) |
+| `blocks/` | one folder a block; `chopper_ota/devices.tcl` maps each device of the OTA's schematic onto a unit of a variant |
+| `checks/` | our own checks (`device_map.tcl` matches a block's device map against its schematic and the variant table, `ring_net.tcl` checks a lone guard ring's net, `guard_ring_rule.py` requires every transistor to sit in a closed tap ring of its own type, and every ring of a cell without transistors to be closed, `pending_stretch.tcl` requires every missed stretch row of a sign-off run in `signoff/pending`) |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `benches/studies/` | study decks and scripts outside the sign-off run, with their commands in `doc/design_review.rst` |
 | `tests/` | tcltest files, `cases/` for inputs we write, `fixtures/` for files from elsewhere |
