@@ -17,8 +17,10 @@ pair, which a schematic study of both forms then replaced with the NMOS form
 (PS1 in the plan's review). Their findings are kept as they were found.
 
 At present the ``guard_ring``, ``diffpair``, ``mirror``, ``mim_array`` and
-``chopper`` primitives are drawn (the mirror with its cascode row and gate
-input), and ``signoff`` runs DRC, LVS and extraction on them. Its benches
+``chopper`` primitives are drawn (the mirror with its cascode row, gate input
+and one-finger islands), every device of the OTA's schematic is mapped onto a
+unit of a shipped variant, and ``signoff`` runs DRC, LVS and extraction on
+the variants. Its benches
 measure the offset and gm of every pair variant, the copy ratio of every
 mirror with the copy mismatch of the OTA's mirrors, the output resistance of
 the OTA's cascoded copies, the capacitance of every MIM group and the
@@ -127,8 +129,9 @@ or kept with a written reason, and no requirement was eased.
        LVS in one ``signoff run --only drc,lvs`` on a copy at commit
        44b8737, outside CI. The ``chopper`` draws cross, steer and single
        banks, and its six OTA banks pass DRC, LVS and the guard-ring rule
-       check. The OTA's layout is not built yet, listed as
-       ``unbuilt:chopper_ota``. The cascoded PMOS and NMOS copies read at
+       check. Every device of the OTA's schematic maps onto a unit of a
+       shipped variant (``tests/device_map.test``, Device map below). The
+       OTA's layout is not built yet, listed as ``unbuilt:chopper_ota``. The cascoded PMOS and NMOS copies read at
        least 8.09 and 7.63 MOhm at the OTA's balance level over the 45
        crossings, with their units at the middle of the plan's cascode
        bias (0.23 and 0.21 V). With the PMOS units at the low end (0.17 V)
@@ -1147,18 +1150,159 @@ the bench runs two. The sign-off run above took 260 s with six jobs on an
 eight-core machine. Its 50 chop runs (20 crossings and 30 samples, which the
 two mismatch rows share) take about 10 s each.
 
-Variants the layout will need
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Device map
+~~~~~~~~~~
 
-The library does not yet draw every device of the schematic. Missing are an
-NMOS pair of 80/1 (16 fingers of 5 um), the PMOS 1:4 load of 9.6/1.5 units
-with 16/1 cascodes on the copies and a 32/0.5 cascode on the diode (the mirror
-primitive draws one cascode width for every unit), the NMOS 1:1 mirror 18/3
-with 20/0.9 natives, a 1:1:1:1 NMOS mirror of 0.42/0.35 and a 1:1:1 PMOS
-mirror of 2.1/4, the stacks of the ``vcm`` replica, the native bias and the
-PMOS cascode bias, of the ``vcpd`` servo and of the ``vcg`` leg, a 40-unit
-MIM array without dummies, and the switch banks of the table under Chopping
-matrix.
+The layout will place library variants only, so every device of the
+schematic is mapped onto a unit of a shipped variant
+(``blocks/chopper_ota/devices.tcl``, ``doc/chopper_ota_layout.md``). Run on
+the schematic before anything was added (``tclsh checks/device_map.tcl
+blocks/chopper_ota/devices.tcl build/spice/chopper_ota.spice`` with the
+table of commit 27937d7), 16 of the map's 23 instances named variants that
+the table lacked, so 38 of the 85 devices fit no shipped variant. Only the
+tail and the 46 switch and inverter devices of the six banks were drawn.
+
+Three of the misfits were drawn by extending a primitive, each with its
+illegal cases in the generator tests:
+
+* ``mirror`` puts every finger on a diffusion of its own when the units are
+  one finger and a device has an odd count. The 0.42/0.35 reference copies,
+  the 2.1/4 PMOS copies, the native stack, the triode replica, the servo's
+  load and the ``vcm`` leg's tail cannot be split into pairs of fingers.
+* ``mirror`` gives the diode's cascode a size of its own
+  (``input_cascode_w`` and ``input_cascode_l``), because the loads carry a
+  32/0.5 cascode on the diode and 16/1 on the copies.
+* ``diffpair`` draws a one-finger pair as AB on a shared source, for the
+  servo's 0.42/8 pair.
+* ``mim_array`` drops the dummy ring with ``dummies 0`` for the 40-unit
+  compensation.
+
+A single device is a mirror with its gate a port, and the diode connection
+of the ``vcm`` and ``vcg`` legs and of the bias stacks is made by the
+block's wiring. The rest were redrawn in the schematic at the same W and L
+with another finger count, so that each stack has one finger count:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Devices
+     - Was
+     - Now
+     - Reason
+   * - M2a to M2d (9.6/1.5)
+     - nf=3
+     - nf=2
+     - a mirror unit pairs its fingers on shared drains
+   * - MC2a, MC2b (32/0.5)
+     - nf=8
+     - nf=2
+     - a cascode has one finger over each unit finger
+   * - MRL (4.8/1.5), MRC (16/0.5)
+     - nf=2, nf=4
+     - nf=1, nf=1
+     - one finger count in the stack, and the same finger widths as the
+       diode side that it copies
+
+A first redraw with four fingers a unit (2.4 um) and the copies' cascodes at
+four fingers (4 um) moved the copy ratio to 4.147 at fs, 125 C, 1.1 V and the
+output window to 49.42 mV at sf, -40 C, 1.1 V, both past their limits
+(``signoff run signoff/chopper_ota.toml -j 3`` on a working tree that was
+not committed). Trial runs of the ``op`` and ``window`` decks at single
+crossings showed the finger widths of the copies' cascodes and of the
+triode replica's diode moving both rows most, so the redraw keeps those two
+at their finger widths and gives the diode-side replica the diode's. The rows then moved as below, from ``signoff run
+signoff/chopper_ota.toml -j 4`` at commit 27937d7 to the same run at
+commit 6140448, both on the schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Row, worst value
+     - Before
+     - After
+     - Where
+   * - ``dc_gain``, least
+     - 57.99 dB
+     - 58.32 dB
+     - ff, 125 C, 1.1 V
+   * - ``ugf``, least
+     - 3.168 MHz
+     - 3.229 MHz
+     - fs, 125 C, 1.1 V
+   * - ``phase_margin``, least
+     - 53.68 deg
+     - 54.15 deg
+     - ff, -40 C, 1.5 V
+   * - ``supply_current``, greatest
+     - 32.45 uA
+     - 32.48 uA
+     - ff, 125 C, 1.5 V
+   * - ``offset``, 3 sigma
+     - -5.74 and 6.81 mV
+     - -5.73 and 6.80 mV
+     - tt, 125 C, 1.1 V
+   * - ``copy_ratio``, range
+     - 3.950 to 4.074
+     - 3.959 to 4.058
+     - tt, -40 C, 1.1 V and fs, 125 C, 1.5 V
+   * - ``pair_margin``, least
+     - 152.2 mV
+     - 139.1 mV
+     - sf, -40 C, 1.1 V
+   * - ``tail_margin``, least
+     - 57.61 mV
+     - 57.48 mV
+     - sf, 27 C, 1.1 V
+   * - ``balance_margin``, least
+     - 68.88 mV
+     - 68.40 mV
+     - sf, -40 C, 1.1 V
+   * - ``output_window``, least
+     - 51.20 mV
+     - 50.75 mV
+     - sf, -40 C, 1.1 V
+   * - ``node_room``, least
+     - 331.1 mV
+     - 329.5 mV
+     - sf, -40 C, 1.1 V
+   * - ``step_overshoot``, greatest
+     - 12.14 %
+     - 11.65 %
+     - ff, 27 C, 1.5 V
+   * - ``rejection``, least
+     - 86.38 dB
+     - 86.44 dB
+     - fs, 125 C, 1.1 V
+   * - ``rejection_mismatch``, least
+     - 59.46 dB
+     - 59.79 dB
+     - tt, sample 16
+   * - ``output_excursion``, greatest
+     - 48.90 mV
+     - 49.01 mV
+     - tt, sample 26
+   * - ``vcm_step``, greatest
+     - 5.66 mV
+     - 5.64 mV
+     - ff, 125 C, 1.5 V
+   * - ``steer_resistance``, greatest
+     - 12.90 kOhm
+     - 12.90 kOhm
+     - ss, -40 C, 1.1 V
+   * - ``input_noise_1k``, greatest
+     - 98.2 nV/rtHz
+     - 99.2 nV/rtHz
+     - ss (stretch, missed)
+
+Every row but the stretch row holds its limit. The output window keeps
+0.75 mV over its 50 mV, 0.45 mV less than before, and the pair's margin
+moved most, by 13 mV at sf, -40 C, 1.1 V.
+
+The device map is checked in ``tests/device_map.test`` on the schematic's
+netlist, with its cases (VR1 below). The variants' own rows are listed in
+``doc/prims.md``.
 
 Review of the block layout plan
 -------------------------------
@@ -1220,3 +1364,59 @@ serious faults. The plan was fixed, and no limit was eased.
        fault against ``lvs``.
      - Not built yet, listed as ``unbuilt:fault_extra_cases``. The row
        ``steer_resistance`` reads the schematic's devices in the same way.
+
+Review of the device map, the views and the modulator benches
+-------------------------------------------------------------
+
+A review of the plan's device map, its handed-over views and the modulator's
+benches found five serious faults. The plan was fixed, and no limit was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - VR1
+     - The device map could not be met with the primitives as they stood.
+       About 25 of the 85 devices fit no legal variant (three-finger load
+       units, two cascode sizes in one mirror, one-finger bias devices and
+       servo pair, a diode-connected native, lone diodes), so the clean
+       block would fail its own map test.
+     - serious
+     - The map test runs on the schematic first. Each misfit is drawn by an
+       extended primitive with its illegal cases, or redrawn in the
+       schematic at the same W and L, and the OTA's rows run again. The
+       match is never loosened.
+     - ``tests/device_map.test`` passes the map of all 85 devices on 23
+       instances and fails a missing, a doubled and a shared device, a
+       variant at a wrong L, a wider and a longer schematic device, a
+       device of the other polarity, and garbled lines (Device map, above).
+       Every new variant passes DRC, LVS, extraction and the guard-ring rule
+       check with its bench rows in ``signoff/prims.toml``.
+   * - VR2
+     - The comparator has little headroom at VDD/2 when cold.
+     - serious
+     - A native input pair, designed at ss and fs, -40 C, 1.1 V first.
+     - Not built yet, listed as ``unbuilt:sdm1``.
+   * - VR3
+     - The model's comparison was circular where it was fitted and absent
+       elsewhere.
+     - serious
+     - gm follows the tail current over n UT, and the comparison runs at the
+       extreme crossings of every corner.
+     - Not built yet, listed as ``unbuilt:verilog_a``.
+   * - VR4
+     - The model could not represent the chopped mode.
+     - serious
+     - The model swaps the pair's gm and noise by phase.
+     - Not built yet, listed as ``unbuilt:verilog_a``.
+   * - VR5
+     - The loop's offset rows judged the wrong quantities.
+     - serious
+     - Each forced record is judged by its own gap to an ideal loop.
+     - Not built yet, listed as ``unbuilt:sdm1``.

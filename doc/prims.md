@@ -56,11 +56,18 @@ spines at the right join every row's tracks of a net and carry the pins.
 |---|---|---|
 | `device` | `pfet_01v8_lvt` or `nfet_01v8_lvt` | |
 | `w`, `l` | finger width and length (um) | w at least 0.42, l at least 0.35 |
-| `fingers` | fingers a device | a multiple of twice the units of A in the pattern |
+| `fingers` | fingers a device | a multiple of twice the units of A in the pattern, or 1 with `pattern AB` |
 | `pattern` | one or two rows of A and B, common-centroid | |
 | `dummies` | dummy gates at each end of every row | at least 1 |
 | `bulk` | name of the ring's port | |
 | `ring_w` | ring width, 0.34 um unless given | at least 0.29 |
+
+A pair of one finger a device has no common-centroid form, so `pattern AB`
+with `fingers 1` is drawn as drain, gate A, source, gate B, drain, with the
+source shared between the two gates and the dummies on the drain beside them.
+The OTA's `vcpd` servo takes this form for its 0.42/8 pair, whose width
+cannot be split into fingers. Any other pattern at one finger, and `AB` at
+more than one, is refused as before.
 
 The xschem symbol `xschem/diffpair.sym` takes the variant's cell name as its
 `cell` attribute and netlists the ports in the order of the table above.
@@ -95,6 +102,16 @@ outputs:
 | `mirror_n_1to1_w18_l3_cas` | I A A I, with the cascode row the same |
 | `mirror_n_gate_4_w0p42_l0p35` | A A |
 
+A unit of one finger cannot be split when it is 0.42 um wide, so a device
+with an odd number of such fingers cannot pair up on a shared drain. With
+`fingers 1` and an odd ratio entry, every finger therefore gets a diffusion
+of its own (source, gate, drain), and the islands follow the same order with
+the odd devices in the middle. The OTA's bias copies (`mirror_n_1to1x4_w0p42_l0p35`)
+are drawn this way. The single fingers have no common centroid, which the
+bias does not need, while a device with an even count (the two-unit `vcg`
+copy of `mirror_p_1to1to1to2_w2p1_l4`) still sits symmetrically about the
+centre. The end dummies sit on the outer net of the end islands.
+
 Dummy gates at both ends of the row sit on `s` with their gates tied to the
 ring, as in the pair. Below the row run metal2 tracks for `s` and each
 drain, one pitch apart, and above it the gate track. Metal1 spines at the
@@ -122,6 +139,12 @@ connection runs from `in`, the drain of the diode's cascode, to every unit
 gate, so the units' VDS is whatever the cascode bias leaves them. Every unit
 drain under a cascode is a pin, so a block can reach it. The OTA's injection
 bench, for example, drives M2c's inner drain (`out1_mid` of the load mirror).
+
+The diode's cascode can take a size of its own (`input_cascode_w` and
+`input_cascode_l`, same finger count as the unit). The OTA's loads need it,
+because the diode side is biased by the `vcpd` servo with a wide, short
+cascode (32/0.5) while the copies carry 16/1. The cascode row then holds
+islands of two heights, and its gate tracks run beyond the taller one.
 
 A PMOS cascode shares the units' n-well and n+ ring. A native cascode
 (`nfet_03v3_nvt`) sits in the same p+ ring as its lvt units. Magic draws the
@@ -154,7 +177,7 @@ Subcircuits list the ports in the order of this table.
 |---|---|---|
 | `device` | `nfet_01v8_lvt`, `pfet_01v8_lvt`, or `nfet_03v3_nvt` with a gate input | |
 | `w`, `l` | finger width and length (um) | w at least 0.42, l at least 0.35 (0.5 to 0.9 for the native) |
-| `fingers` | fingers a unit | every device must get an even number of fingers |
+| `fingers` | fingers a unit | every device must get an even number of fingers, unless `fingers` is 1 |
 | `ratio` | units of the input, then of each output | whole numbers, at least 1, at least one output |
 | `dummies` | dummy gates at each end of each row | at least 1 |
 | `bulk` | name of the ring's port | not a port name |
@@ -162,14 +185,17 @@ Subcircuits list the ports in the order of this table.
 | `input` | `diode` (the default) or `gate` | |
 | `cascode_device` | device of the cascode row, of the units' polarity | optional, with the two below |
 | `cascode_w`, `cascode_l` | cascode finger width and length (um) | as for `w` and `l` of that device |
+| `input_cascode_w`, `input_cascode_l` | the diode's own cascode size (um) | optional, both together, only with a cascode row and a diode input |
 
 A native is refused as the diode of a mirror, because it conducts at VGS = 0
 and its VGS at a mirror's current density can be negative, which a diode
 connection cannot hold.
 
-The xschem symbols `xschem/mirror.sym` (one output), `xschem/mirror2.sym`
-(two outputs), `xschem/mirror_cas.sym` (one output with its cascode row) and
-`xschem/mirror_gate.sym` (one output with a gate input) take the cell name as
+The xschem symbols `xschem/mirror.sym` (one output), `xschem/mirror2.sym`,
+`mirror3.sym` and `mirror4.sym` (two, three and four outputs),
+`xschem/mirror_cas.sym` (one output with its cascode row),
+`xschem/mirror_gate.sym` (one output with a gate input) and
+`xschem/mirror_gate_cas.sym` (the same with a cascode) take the cell name as
 their `cell` attribute, with the ports in the order of the table above.
 
 ## Variants
@@ -184,8 +210,9 @@ their `cell` attribute, with the ports in the order of the table above.
 
 `diffpair_p_w6_l1p5_nf8` was sized as the input pair of the chopped OTA in
 its earlier PMOS-input plan, and we call it the OTA pair below. The OTA now
-takes an NMOS input pair, which is not drawn yet, and the OTA pair keeps the
-input pair's budgets as its limits. Its 72 um2 of gate a device keeps its
+takes an NMOS input pair (`diffpair_n_w5_l1_nf16`, with the OTA's other
+variants below), and the OTA pair keeps the input pair's budgets as its
+limits. Its 72 um2 of gate a device keeps its
 share of the offset budget near 5.5 mV (3 sigma). Areas are the `area_um2`
 figures of `make test` at commit be1dc93.
 
@@ -203,6 +230,32 @@ figures of `make test` at commit be1dc93.
 The first five mirror areas are the `area_um2` figures of `make test` at
 commit 7ab0c07, the last three those of `signoff run signoff/prims.toml
 --only drc,lvs` at commit 44b8737.
+
+The chopped OTA's schematic maps every device onto a unit of these variants
+(`blocks/chopper_ota/devices.tcl`, `doc/chopper_ota_layout.md`):
+
+| Cell | Device | Unit W / L (um) | Fingers a unit | Ratio or pattern | Use | Area (um2) |
+|---|---|---|---|---|---|---|
+| `diffpair_n_w5_l1_nf16` | nfet_01v8_lvt | 5 / 1 | 16 a device | ABBA over BAAB | input pair M1a, M1b | 639.4 |
+| `diffpair_n_w0p42_l8_nf1` | nfet_01v8_lvt | 0.42 / 8 | 1 a device | AB | `vcpd` servo's pair | 231.2 |
+| `mirror_p_1to4_w9p6_l1p5_cas` | pfet_01v8_lvt, cascodes 16 / 0.5 on the diode and 8 / 1 on the copy | 4.8 / 1.5 | 2 | 1:4 | loads with their copies | 1001.6 |
+| `mirror_n_1to1_w18_l3_cas20` | nfet_01v8_lvt, native cascodes 5 / 0.9 | 4.5 / 3 | 4 | 1:1 | output mirror | 896.3 |
+| `mirror_n_1to1x4_w0p42_l0p35` | nfet_01v8_lvt | 0.42 / 0.35 | 1 | 1:1:1:1:1, islands | reference and its copies | 97.1 |
+| `mirror_p_1to1to1to2_w2p1_l4` | pfet_01v8_lvt | 2.1 / 4 | 1 | 1:1:1:2, islands | PMOS copies into the legs | 318.8 |
+| `mirror_n_gate_1_w40_l1` | nfet_01v8_lvt | 5 / 1 | 8 | 1, gate input | `vcm` replica | 185.9 |
+| `mirror_n_gate_1_w80_l1` | nfet_01v8_lvt | 5 / 1 | 16 | 1, gate input | `vcg` leg | 281.4 |
+| `mirror_n_gate_1_w0p42_l0p35` | nfet_01v8_lvt | 0.42 / 0.35 | 1 | 1, gate input, island | `vcm` replica's tail | 30.5 |
+| `mirror_n_gate_2_w0p42_l0p35` | nfet_01v8_lvt | 0.42 / 0.35 | 1 | 2, gate input | `vcg` leg's tail | 33.5 |
+| `mirror_nvt_gate_1_w0p42_l0p9_cas` | nfet_03v3_nvt, native cascode 0.42 / 0.9 | 0.42 / 0.9 | 1 | 1, gate input, islands | native cascode bias | 77.2 |
+| `mirror_p_gate_1_w0p65_l1p5` | pfet_01v8_lvt | 0.65 / 1.5 | 1 | 1, gate input, island | triode replica | 50.6 |
+| `mirror_p_gate_1_w8_l1` | pfet_01v8_lvt | 4 / 1 | 2 | 1, gate input | triode replica's diode | 82.7 |
+| `mirror_p_gate_1_w4p8_l1p5_cas` | pfet_01v8_lvt, cascode 16 / 0.5 | 4.8 / 1.5 | 1 | 1, gate input, islands | diode-side replica | 327.1 |
+| `mirror_p_1to1_w1_l1` | pfet_01v8_lvt | 1 / 1 | 1 | 1:1, islands | servo's load | 62.3 |
+| `mim_5x8_w6p5_l6p5_bare` | cap_mim_m3_1 | 6.5 by 6.5 | | 5 by 8, no dummies | compensation | 2533.4 |
+
+Their areas are the bounding boxes in `prims/outlines.txt` as `make
+outlines` wrote it at commit 6140448. Each passes DRC, LVS and
+extraction on its own, and the guard-ring rule check, with the rows below.
 
 The two lone rings have no device, so signoff's LVS cannot compare them. They
 are listed as open `tool:` items in `signoff/pending`, and `make rings`
@@ -692,6 +745,61 @@ have 0.67 V across them. The `rout-cascode-gain` test asks for ten times
 the plain copy at tt, 27 C, 1.2 V and reads 9.1, and it stands in
 `signoff/pending` as a listed miss.
 
+## Rows of the OTA's variants
+
+The variants that the OTA's device map added are measured by the same
+benches as the others, each on its extraction at every crossing (mismatch
+rows at 30 samples at tt), in `signoff run signoff/prims.toml -j 4` at
+commit 6140448. Every row passed:
+
+| Row | Cell | Limit | Worst, and where |
+|---|---|---|---|
+| `offset_n_w5_l1` | input pair | within 3.4 mV | 2.22 mV (3 sigma, -1.75 on the other tail) |
+| `gm_n_w5_l1` | input pair | at least 10 uS | 21.9 uS at fs, 125 C, 1.1 V |
+| `offset_n_w0p42_l8` | servo's pair | within 16.5 mV | 13.5 mV (3 sigma, -12.6 on the other tail) |
+| `gm_n_w0p42_l8` | servo's pair | at least 2 uS | 2.41 uS at ss, 125 C, 1.1 V |
+| `copy_p_w9p6_l1p5_cas` | loads | 3.9 to 4.1 | 4.0001 to 4.0009 |
+| `copy_n_w18_l3_cas20` | output mirror | 0.975 to 1.025 | 0.99999 to 1.00000 |
+| `copy_n_bias_1` to `_4` | reference copies | 0.975 to 1.025 | 1.0000 |
+| `copy_p_bias_1`, `_2`, `_3` | PMOS copies | 0.975 to 1.025, 1.95 to 2.05 | 1.0000, 2.0000 |
+| `copy_p_servo` | servo's load | 0.975 to 1.025 | 1.0000 |
+| `copy_n_gate_w40`, `_w80`, `_1`, `_2` | gate-input singles | 0.975 to 1.025, 1.95 to 2.05 for two units | at most 1.0001 |
+| `copy_nvt_gate_cas`, `copy_p_gate_w4p8_cas` | stacks | 0.975 to 1.025 | at most 1.0002 |
+| `copy_p_gate_w0p65`, `copy_p_gate_w8` | triode replica and its diode | 0.975 to 1.025 | 1.0000 |
+| `cap_5x8_w6p5` | compensation | 3.05 to 4.39 pF | 3.164 pF at ff, 4.163 pF at ss |
+
+The Pelgrom limits of the two pairs are the model's 5.5 mV um over the
+root of the gate area, times the root of two for the pair and three for 3
+sigma, plus 30 %. The capacitance limits are the 40 units at the kit's low
+and high cap corners, with 8 % for the wiring on the high side, as for the
+other arrays.
+
+A gate-input single has no diode of its own, so the bench drives it as the
+tail's row does, from a kit device of its own total size, diode-connected.
+The kit device takes the cell's fingers as `m` (W=5 m=8 for the 40/1 device).
+The kit's models read an `nf` device 1 to 4 % apart from the same fingers
+as `m` at the skewed corners, while tt agrees. With 0.6 V on gate and drain
+at -40 C (`tclsh benches/studies/nf_against_m.tcl` at commit 6140448):
+
+| Device, nf against m | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt W=40 L=1 nf=8 | 1.0000 | 1.0120 | 0.9905 | 0.9872 | 1.0178 |
+| nfet_01v8_lvt W=80 L=1 nf=16 | 1.0000 | 1.0128 | 0.9898 | 0.9862 | 1.0191 |
+| pfet_01v8_lvt W=8 L=1 nf=2 | 1.0000 | 1.0196 | 0.9886 | 1.0363 | 0.9854 |
+
+The extraction holds one device a finger, so it reads as `m`, and a row
+against a kit device in `nf` form would measure the model's difference
+rather than the drawing. The OTA's schematic writes its devices with `nf`,
+so its figures at the skewed corners can move by about as much when its rows
+run on the extraction.
+
+The load's bench gives the copies' cascodes a servo of their own, which
+holds the copies' units at the diode's unit drain. With one servo on both
+gates (as for the older load, whose cascodes are one size) the 16/1 copy
+cascodes left the copies' units only 0.087 V against the diode's 0.17 V at
+tt, 27 C, 1.2 V, and the row read 2.81 to 3.29 in a run of that bench
+before it was committed.
+
 ## MIM capacitor array
 
 A MIM array is a grid of identical sky130_fd_pr__cap_mim_m3_1 units on one
@@ -728,6 +836,7 @@ turned-symmetric is drawn with unequal wiring.
 | `w`, `l` | unit capm width and length (um) | 2 to 30, the range of the kit's MIM generator |
 | `rows`, `columns` | used units, without the dummy ring | at least 1 |
 | `pattern` | `one`, or one string of A and B a row | exactly `rows` strings of `columns` letters, each group common-centroid |
+| `dummies` | 1 for the ring of dummy units (the default), 0 for none | 0 or 1 |
 
 The xschem symbols `xschem/mim_array.sym` (one group) and
 `xschem/mim_array2.sym` (two groups) take the cell name as their `cell`
@@ -781,6 +890,14 @@ The modulator's integrating capacitor uses the same unit, 24 of them for
 2.12 pF, so both block capacitors share one characterised unit. Note that the
 ring and the gaps make the compensation 3975 um2, against the 1521 um2 of
 its used capm, which the OTA's area budget must carry.
+
+A compensation capacitor needs no matching, so the OTA's schematic takes 40
+units of 6.5 um and the block draws them as `mim_5x8_w6p5_l6p5_bare`, with
+`dummies 0`. Its 5 by 8 units fill 62.4 by 40.6 um (2533 um2), 36 % less than
+the 36 units with their ring, for 11 % more capacitance. The outer units then
+see no neighbour on one side, which shifts their fringe capacitance by a
+little and matters to nothing but the absolute value, which the `cap_` row
+bounds.
 
 ### Capacitance against the hand value
 
