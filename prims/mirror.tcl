@@ -230,13 +230,9 @@ proc mirror::order {pairs} {
     return [concat $half $centre [lreverse $half]]
 }
 
-# One-finger islands, each from its first net to the device's second, with
-# the dummies on the outer nets of the end islands
-proc mirror::island_plan {order firsts seconds dummies} {
-    set islands {}
-    foreach index $order {
-        lappend islands [list [list $index] [list [lindex $firsts $index] [lindex $seconds $index]]]
-    }
+# Dummies at the outer ends of a row of islands, each on the outer net of
+# the island beside it, so they are shorted
+proc mirror::end_dummies {islands dummies} {
     lassign [lindex $islands 0] gates regions
     lset islands 0 [list [concat [lrepeat $dummies dummy] $gates] \
         [concat [lrepeat $dummies [lindex $regions 0]] $regions]]
@@ -244,6 +240,15 @@ proc mirror::island_plan {order firsts seconds dummies} {
     lset islands end [list [concat $gates [lrepeat $dummies dummy]] \
         [concat $regions [lrepeat $dummies [lindex $regions end]]]]
     return $islands
+}
+
+# One-finger islands, each from its first net to the device's second
+proc mirror::island_plan {order firsts seconds dummies} {
+    set islands {}
+    foreach index $order {
+        lappend islands [list [list $index] [list [lindex $firsts $index] [lindex $seconds $index]]]
+    }
+    return [end_dummies $islands $dummies]
 }
 
 # The unit row as one diffusion: every pair shares the source between pairs
@@ -280,13 +285,7 @@ proc mirror::cascode_plan {order nets dummies} {
         }
         lappend run $index
     }
-    lassign [lindex $islands 0] gates regions
-    lset islands 0 [list [concat [lrepeat $dummies dummy] $gates] \
-        [concat [lrepeat $dummies [lindex $regions 0]] $regions]]
-    lassign [lindex $islands end] gates regions
-    lset islands end [list [concat $gates [lrepeat $dummies dummy]] \
-        [concat $regions [lrepeat $dummies [lindex $regions end]]]]
-    return $islands
+    return [end_dummies $islands $dummies]
 }
 
 # Row-local y of each track net, the first nearest the row

@@ -488,22 +488,45 @@ C {lab_pin.sym} 4700 3080 0 1 {name=p303 lab=0}
 C {lab_pin.sym} 4660 3030 0 0 {name=p304 lab=in_p_gate_w4p8_cas}
 C {lab_pin.sym} 4660 3070 0 0 {name=p305 lab=0}
 T {Each gate-input device is driven from a kit device of its
-own total size in the fingers that the cell draws, diode-
-connected. The kit models W=40 nf=8 1 to 2 % away from eight
+own total size in the fingers that the cell draws, one
+instance a finger, diode-connected. The kit models W=40 nf=8 1 to 2 % away from eight
 5 um fingers at the skewed corners, so nf would not compare
 the drawing. Each cascoded stack copies a kit stack of the
 OTA's two devices, wired as in the OTA, with its output at the
 kit stack's top drain. The 4.8/1.5 replica's cascode gates
 are on 0 V, fully on.} -200 3200 0 0 0.3 0.3 {}
 C {code_shown.sym} -200 3400 0 0 {name=kit_devices only_toplevel=true value="
-XMdiode_n_gate_w40 in_n_gate_w40 in_n_gate_w40 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1 m=8
-XMdiode_n_gate_w80 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1 m=16
+XMdiode_n_gate_w40_1 in_n_gate_w40 in_n_gate_w40 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w40_2 in_n_gate_w40 in_n_gate_w40 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w40_3 in_n_gate_w40 in_n_gate_w40 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w40_4 in_n_gate_w40 in_n_gate_w40 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w40_5 in_n_gate_w40 in_n_gate_w40 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w40_6 in_n_gate_w40 in_n_gate_w40 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w40_7 in_n_gate_w40 in_n_gate_w40 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w40_8 in_n_gate_w40 in_n_gate_w40 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w80_1 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w80_2 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w80_3 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w80_4 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w80_5 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w80_6 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w80_7 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w80_8 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w80_9 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w80_10 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w80_11 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w80_12 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w80_13 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w80_14 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w80_15 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
+XMdiode_n_gate_w80_16 in_n_gate_w80 in_n_gate_w80 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=1
 XMdiode_n_gate_1 in_n_gate_1 in_n_gate_1 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMdiode_n_gate_2 in_n_gate_2 in_n_gate_2 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMN1_nvt_gate_cas in_nvt_gate_cas in_nvt_gate_cas mid_nvt_gate_cas 0 sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.9
 XMN2_nvt_gate_cas mid_nvt_gate_cas in_nvt_gate_cas 0 0 sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.9
 XMdiode_p_gate_w0p65 in_p_gate_w0p65 in_p_gate_w0p65 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.65 L=1.5
-XMdiode_p_gate_w8 in_p_gate_w8 in_p_gate_w8 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 m=2
+XMdiode_p_gate_w8_1 in_p_gate_w8 in_p_gate_w8 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1
+XMdiode_p_gate_w8_2 in_p_gate_w8 in_p_gate_w8 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1
 XMRC_p_gate_w4p8_cas in_p_gate_w4p8_cas 0 mid_p_gate_w4p8_cas vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5
 XMRL_p_gate_w4p8_cas mid_p_gate_w4p8_cas in_p_gate_w4p8_cas vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.8 L=1.5
 "}

@@ -776,7 +776,8 @@ other arrays.
 
 A gate-input single has no diode of its own, so the bench drives it as the
 tail's row does, from a kit device of its own total size, diode-connected.
-The kit device takes the cell's fingers as `m` (W=5 m=8 for the 40/1 device).
+The kit device is written one instance a finger (eight of W=5 for the 40/1
+device), as the extraction holds it.
 The kit's models read an `nf` device 1 to 4 % apart from the same fingers
 as `m` at the skewed corners, while tt agrees. With 0.6 V on gate and drain
 at -40 C (`tclsh benches/studies/nf_against_m.tcl` at commit 6140448):
@@ -787,8 +788,8 @@ at -40 C (`tclsh benches/studies/nf_against_m.tcl` at commit 6140448):
 | nfet_01v8_lvt W=80 L=1 nf=16 | 1.0000 | 1.0128 | 0.9898 | 0.9862 | 1.0191 |
 | pfet_01v8_lvt W=8 L=1 nf=2 | 1.0000 | 1.0196 | 0.9886 | 1.0363 | 0.9854 |
 
-The extraction holds one device a finger, so it reads as `m`, and a row
-against a kit device in `nf` form would measure the model's difference
+The extraction holds one device a finger, which reads as `m` does, so a
+row against a kit device in `nf` form would measure the model's difference
 rather than the drawing. The OTA's schematic writes its devices with `nf`,
 so its figures at the skewed corners can move by about as much when its rows
 run on the extraction.
