@@ -269,7 +269,7 @@ proc chopper::draw_side {devices side left region_tracks gate_tracks edge} {
             prims::gate_extend $l $g $gate_y
         }
         if {$fingers == 1} {
-            set contacts [list [expr {[prims::gate_left 0 $l] + $l / 2.0}]]
+            set contacts [list [prims::gate_centre $l 0 0]]
         } else {
             set contacts {}
             for {set i 1} {$i < $fingers} {incr i 2} {

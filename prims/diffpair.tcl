@@ -149,7 +149,7 @@ proc diffpair::draw_row {device w l row unit_fingers dummies ring_edge mirrored}
     for {set u 0} {$u < $columns} {incr u} {
         set g0 [expr {$first + $u * $unit_fingers}]
         set g1 [expr {$g0 + $unit_fingers - 1}]
-        set x [expr {([prims::gate_left $g0 $l] + [prims::gate_left $g1 $l] + $l) / 2.0}]
+        set x [prims::gate_centre $l $g0 $g1]
         for {set g $g0} {$g <= $g1} {incr g} {
             prims::rrect poly [prims::gate_left $g $l] $w \
                 [expr {[prims::gate_left $g $l] + $l}] $gate_y

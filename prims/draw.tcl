@@ -310,12 +310,17 @@ proc prims::tie_dummies {l dummies count y edge} {
     tie_run $l [expr {$count - $dummies}] [expr {$count - 1}] $y $edge
 }
 
-# One run of dummy gates, first to last, strapped and tied as above. The
-# contact is snapped to the grid, because an odd run of gates whose length is
-# an odd number of grid steps has its centre between two grid points.
+# Centre of a run of gates, first to last, on the grid. A run whose width is
+# an odd number of grid steps (one finger at L = 0.355 um, say) has its centre
+# between two grid points, and a contact drawn there loses a step to rounding.
+proc prims::gate_centre {l first last} {
+    return [snap [expr {([gate_left $first $l] + [gate_left $last $l] + $l) / 2.0}]]
+}
+
+# One run of dummy gates, first to last, strapped and tied as above
 proc prims::tie_run {l first last y edge} {
     set half [expr {[rule contact] / 2.0}]
-    set x [snap [expr {([gate_left $first $l] + [gate_left $last $l] + $l) / 2.0}]]
+    set x [gate_centre $l $first $last]
     for {set g $first} {$g <= $last} {incr g} {
         gate_extend $l $g $y
     }

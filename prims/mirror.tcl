@@ -357,7 +357,7 @@ proc mirror::draw_islands {info sizes islands origin flip tracks gate_tracks dum
                 set x [prims::region_center [expr {$g + 1}] $l]
             } else {
                 set fingers [list $g]
-                set x [expr {[prims::gate_left $g $l] + $l / 2.0}]
+                set x [prims::gate_centre $l $g $g]
             }
             foreach finger $fingers {
                 set x0 [prims::gate_left $finger $l]

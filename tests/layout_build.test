@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [makeDirectory layout_build]
 set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+source [file join $root prims draw.tcl]
 
 proc copy_prims {name} {
     set dir [file join $::work $name]
@@ -24,6 +25,33 @@ proc build {dir cells} {
         [file join $dir prims build_layout.tcl] </dev/null 2>@1} output]
     unset ::env(OUT) ::env(CELLS)
     return [list $status $output]
+}
+
+# Passing items of each named check in a signoff report, against the cells
+proc signoff_items {report checks cells} {
+    package require json
+    if {![file exists $report]} {
+        return "no report $report"
+    }
+    set file [open $report]
+    set data [json::json2dict [read $file]]
+    close $file
+    set result {}
+    foreach check $checks {
+        if {![dict exists $data checks $check items]} {
+            return "no $check section in $report"
+        }
+        set passed 0
+        foreach item [dict get $data checks $check items] {
+            if {[dict get $item status] eq "pass" && [dict get $item name] in $cells} {
+                incr passed
+            } else {
+                lappend result "$check [dict get $item name]: [dict get $item text]"
+            }
+        }
+        lappend result $check $passed of [llength $cells]
+    }
+    return $result
 }
 
 test build-clean "the unpatched copy builds the NMOS pair" -body {
@@ -98,6 +126,28 @@ test build-cascode "cascode rows in the forms no shipped variant takes build cle
     list $status [llength [glob -nocomplain -directory [file join $dir gds] *.gds]] \
         [regexp -all {Magic DRC errors} $output]
 } -result {0 5 0}
+
+# One-finger gates at odd-step lengths, judged by signoff's own DRC and LVS on
+# the scratch build, because Magic's DRC alone missed the open gates that
+# rounding left in earlier draws
+test build-one-finger "one-finger gates at odd-step lengths build and pass signoff's DRC and LVS" -body {
+    set dir [copy_prims one_finger]
+    file copy -force [file join $::root tests cases variants_one_finger.tcl] \
+        [file join $dir prims variants.tcl]
+    lassign [build $dir ""] status output
+    if {$status} {
+        return "build failed: [join [regexp -all -inline -line {^error: .*$} $output] {; }]"
+    }
+    exec tclsh [file join $dir prims write_spice.tcl] [file join $dir spice]
+    set cells [lmap entry [prims::variants {} [file join $dir prims variants.tcl]] {lindex $entry 0}]
+    set config [open [file join $dir one_finger.toml] w]
+    puts $config "kind = \"analog\"\nkit = \"sky130\"\nname = \"one_finger\""
+    puts $config "\[library\]\ncells = \[\"[join $cells {", "}]\"\]"
+    puts $config "layout = \"gds/{cell}.gds\"\nschematic = \"spice/{cell}.spice\""
+    close $config
+    catch {exec sh -c "cd $dir && signoff run one_finger.toml --only drc,lvs -j [exec nproc]" 2>@1} log
+    signoff_items [file join $dir build signoff one_finger report.json] {drc lvs} $cells
+} -result {drc 14 of 14 lvs 14 of 14}
 
 # A cell name with a folder in it points Magic at a folder that does not exist
 test build-unwritten "a GDS that Magic cannot write stops the build" -body {
