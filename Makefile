@@ -14,11 +14,11 @@ BENCHES := $(patsubst xschem/tb_%.sch,build/benches/%.spice,$(wildcard xschem/tb
 BLOCKS := chopper_ota
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all views layout outlines schematics blocks benches rings ring-rule signoff test unit clean
+.PHONY: all views layout outlines schematics blocks benches extract rings ring-rule signoff test unit clean
 
 all: views rings signoff
 
-views: layout outlines schematics blocks benches
+views: layout outlines schematics blocks benches extract
 
 # layouts
 layout: build/gds/.done
@@ -39,6 +39,21 @@ build/outlines.txt: build/gds/.done prims/write_outlines.tcl prims/outline.py ch
 schematics: build/spice/.done
 build/spice/.done: $(GENERATORS)
 	tclsh prims/write_spice.tcl build/spice
+	@touch $@
+
+# merged extraction of every cell: Magic's flat netlist with capacitance,
+# parallel fingers merged and named after the schematic
+extract: build/merged/.done
+build/merged/.done: build/gds/.done build/spice/.done extract/magic.tcl extract/merge.tcl checks/device_map.tcl
+	@rm -f $@
+	@mkdir -p build/merged/magic
+	@cells=$$(echo 'source prims/draw.tcl; puts [lmap entry [prims::variants] {lindex $$entry 0}]' | tclsh); \
+	OUT=build/merged/magic GDS=build/gds CELLS="$$cells" $(MAGIC) extract/magic.tcl </dev/null >build/merged/magic.log 2>&1 \
+	    || { grep -E '^error' build/merged/magic.log; exit 1; }; \
+	for cell in $$cells; do \
+	    tclsh extract/merge.tcl $$cell build/merged/magic/$$cell.magic.spice \
+	        build/spice/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 	@touch $@
 
 # block schematics, drawn in xschem from kit symbols and written as subcircuits
