@@ -62,9 +62,20 @@ not built yet. signoff only notes a missed stretch row, so `make signoff`
 then runs `checks/pending_stretch.tcl`, which requires each such row in
 `signoff/pending` with the run's worst figure.
 
+Every cell is signed off on the project's merged extraction, which
+`make extract` writes into `build/merged/`. It is Magic's extraction of the
+flattened layout with capacitance only, in which parallel devices of the same
+model, nets, W and L become one device written with both `m=N` and `mult=N`
+(the kit's mismatch term divides by the root of `mult`) and with the group's
+junction sums divided by N. Each merged device takes the name of the
+schematic device that it matches, so a bench can read its operating point.
+`checks/merged_extraction.tcl` compares it with signoff's per-finger
+extraction and the schematic, and `checks/extraction_sim.tcl` compares the
+two in simulation, both in `tests/merged_extraction.test`.
+
 ## Use
 
-    make         # build every layout, netlist and bench deck into build/, then run signoff
+    make         # build every layout, netlist, merged extraction and bench deck into build/, then run signoff
     make test    # build, run the ring checks and our own tests, then signoff on the
                  # primitives and on the OTA; fails when anything fails
 
@@ -77,7 +88,8 @@ Nothing under `build/` is committed.
 | `prims/` | generators, drawing helpers, the variant table, the schematic writer and the outline table with its writer |
 | `xschem/` | symbols, the OTA's schematic, testbench schematics and the xschemrc that loads the kit's |
 | `blocks/` | one folder a block; `chopper_ota/devices.tcl` maps each device of the OTA's schematic onto a unit of a variant |
-| `checks/` | our own checks (`device_map.tcl` matches a block's device map against its schematic and the variant table, `ring_net.tcl` checks a lone guard ring's net, `guard_ring_rule.py` requires every transistor to sit in a closed tap ring of its own type, and every ring of a cell without transistors to be closed, `pending_stretch.tcl` requires every missed stretch row of a sign-off run in `signoff/pending`) |
+| `extract/` | the merged extraction: `magic.tcl` runs Magic's flat extraction, `merge.tcl` merges and names the devices |
+| `checks/` | our own checks (`merged_extraction.tcl` compares the merged extraction with signoff's per-finger one and the schematic, `device_map.tcl` matches a block's device map against its schematic and the variant table, `ring_net.tcl` checks a lone guard ring's net, `guard_ring_rule.py` requires every transistor to sit in a closed tap ring of its own type, and every ring of a cell without transistors to be closed, `pending_stretch.tcl` requires every missed stretch row of a sign-off run in `signoff/pending`) |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `benches/studies/` | study decks and scripts outside the sign-off run, with their commands in `doc/design_review.rst` |
 | `tests/` | tcltest files, `cases/` for inputs we write, `fixtures/` for files from elsewhere |
