@@ -13,97 +13,6 @@ namespace eval merged_extraction {
     variable floor {area 1e-6 perimeter 1e-6 farads 1e-19}
 }
 
-# An extracted netlist as {ports {...} devices {{name nets model values} ...}
-# capacitors {{a b farads} ...}}. Values hold w, l, the junctions, m and mult.
-proc merged_extraction::read_netlist {text cell} {
-    set ports {}
-    set devices {}
-    set capacitors {}
-    set inside 0
-    set found 0
-    set number 0
-    regsub -all {\n\+} [string map [list \r ""] $text] " " text
-    foreach line [split $text \n] {
-        incr number
-        regsub {\s\$.*$} $line {} line
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            if {[lindex $words 1] ne $cell} {
-                error "line $number: subcircuit [lindex $words 1] is not $cell"
-            }
-            set ports [lrange $words 2 end]
-            set inside 1
-            set found 1
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        switch -glob -- $first {
-            x* {
-                set positional {}
-                set values {m 1.0 mult 1.0}
-                foreach word [lrange $words 1 end] {
-                    if {[regexp {^([A-Za-z_]\w*)=(\S+)$} $word -> key value]} {
-                        dict set values [string tolower $key] [merge::number $value]
-                    } elseif {[dict size $values] > 2} {
-                        error "line $number: '$word' after the parameters"
-                    } else {
-                        lappend positional $word
-                    }
-                }
-                set model [lindex $positional end]
-                if {![regexp {^sky130_fd_pr__\w+$} $model]} {
-                    error "line $number: '$model' is no kit device"
-                }
-                set nets [lrange $positional 0 end-1]
-                set keys [expr {[merge::is_mos $model] ? {w l ad pd as ps} : {w l}}]
-                if {[llength $nets] != ([merge::is_mos $model] ? 4 : 2)} {
-                    error "line $number: $model has [llength $nets] nets"
-                }
-                foreach key $keys {
-                    if {![dict exists $values $key]} {
-                        error "line $number: $model has no $key"
-                    }
-                }
-                lappend devices [list [lindex $words 0] $nets $model $values]
-            }
-            c* {
-                if {[llength $words] != 4} {
-                    error "line $number: a capacitor needs two nets and a value"
-                }
-                lassign $words -> a b value
-                lappend capacitors [list $a $b [merge::number $value]]
-            }
-            r* {
-                if {[llength $words] != 4} {
-                    error "line $number: a resistor needs two nets and a value"
-                }
-                merge::number [lindex $words 3]
-            }
-            default {
-                error "line $number: unexpected element: $line"
-            }
-        }
-    }
-    if {!$found} {
-        error "no subcircuit $cell"
-    }
-    if {![llength $devices] && ![llength $capacitors]} {
-        error "the subcircuit $cell is empty"
-    }
-    return [dict create ports $ports devices $devices capacitors $capacitors]
-}
-
 proc merged_extraction::add {dictionary key value} {
     upvar 1 $dictionary sums
     dict set sums $key [expr {[merge::dict_or $sums [list $key]] + $value}]
@@ -247,8 +156,13 @@ proc merged_extraction::multipliers {netlist} {
 
 # The whole comparison; returns {figures findings}
 proc merged_extraction::check {cell merged_text reference_text schematic_text} {
-    set merged [read_netlist $merged_text $cell]
-    set reference [read_netlist $reference_text $cell]
+    set merged [merge::read_netlist $merged_text $cell 1]
+    set reference [merge::read_netlist $reference_text $cell 1]
+    foreach netlist [list $merged $reference] {
+        if {![llength [dict get $netlist devices]] && ![llength [dict get $netlist capacitors]]} {
+            error "the subcircuit $cell is empty"
+        }
+    }
     set figures {}
     set findings {}
 

@@ -19,8 +19,8 @@ pair, which a schematic study of both forms then replaced with the NMOS form
 At present the ``guard_ring``, ``diffpair``, ``mirror``, ``mim_array`` and
 ``chopper`` primitives are drawn (the mirror with its cascode row, gate input
 and one-finger islands), every device of the OTA's schematic is mapped onto a
-unit of a shipped variant, and ``signoff`` runs DRC, LVS and extraction on
-the variants. Its benches
+unit of a shipped variant, and ``signoff`` runs DRC and LVS on the variants
+and their benches on the project's merged extraction. Its benches
 measure the offset and gm of every pair variant, the copy ratio of every
 mirror with the copy mismatch of the OTA's mirrors, the output resistance of
 the OTA's cascoded copies, the capacitance of every MIM group and the
@@ -667,6 +667,69 @@ pending list holds and in what our checks see. No limit was eased.
        are listed as ``miss:mutation-draw-20261224``.
      - The fault ``well_enclosure`` in ``signoff/prims.toml``, which must
        fail ``rebuilt``, and ``tests/outlines.test`` against sizes by hand.
+
+Review of main at 7b01f70
+-------------------------
+
+A review of main at 7b01f70 drew random legal parameter sets for the
+generators and timed the sign-off on signoff's own extraction. It found
+one-finger gates that the generators accept and cannot draw, and it led to
+the merged extraction (ER5 and ER6 of the plan's review). No limit was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - LP8
+     - A one-finger device put its gate contact at the gate's left edge plus
+       L/2, half a grid step off when L is an odd number of 5 nm steps.
+       Three legal sets of a draw (seed 20261226) stopped the build on
+       Magic's DRC: a one-finger pair at 7.675/3.315 um (via.1a, met2.5), a
+       PMOS single with 0.515 and 0.615 um inverters (licon.1, mcon.1) and a
+       three-way steer with 0.55 and 0.445 um inverters (li.5).
+     - moderate
+     - Every gate run's contact centre comes from one helper,
+       ``prims::gate_centre``, which snaps it to the grid as the dummy
+       straps already were. No shipped cell's GDS changed (KLayout's
+       LayoutDiff of all 39 cells before and after).
+     - ``tests/layout_build.test`` builds the three sets and one-finger
+       pairs, mirrors and switches at 0.355, 0.415, 0.505, 0.895, 0.905 and
+       1.085 um (``tests/cases/variants_one_finger.tcl``) and requires
+       signoff's DRC and LVS to pass on all 14 cells.
+   * - ER5
+     - A merged device carried one finger's junction values times N, and
+       Magic's ``ext2spice merge`` writes ``M=N`` without ``mult``, which
+       gives sqrt(N) times the offset of the fingers.
+     - moderate
+     - ``make extract`` writes each merged device with ``m=N mult=N`` and
+       the group's junction sums divided by N (``doc/prims.md``, Merged
+       extraction).
+     - ``tests/merged_extraction.test`` compares junction area and
+       perimeter and capacitance per net with signoff's per-finger
+       extraction on every variant that the OTA places, and fails the
+       planted merges ``merge_first_finger.patch`` and
+       ``merge_no_mult.patch``. ``tests/extraction_sim.test`` compares DC
+       currents and the sigma of 100 mismatch samples of the pair and the
+       cascoded load, and fails the merge without ``mult`` on sigma (3.46
+       against 0.86 mV).
+   * - ER6
+     - Rows that read device operating points could not run on an
+       extraction whose devices are numbered.
+     - serious
+     - Each merged device takes the name of the schematic device whose
+       model, nets, L and finger W it matches, and a device that matches
+       none keeps a plain number.
+     - ``tests/merged_extraction.test`` requires every named device to
+       match its namesake in model, nets, L and total W, and fails a device
+       named after the other side of the pair and a matching device left
+       with a number. The OTA's four rows on its extraction are not built
+       yet, listed as ``unbuilt:chopper_ota``.
 
 Schematic of the NMOS form
 --------------------------

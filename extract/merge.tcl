@@ -36,9 +36,11 @@ proc merge::is_mos {model} {
     return [regexp {fet} $model]
 }
 
-# Magic's netlist as {name CELL ports {...} devices {{nets model values} ...}
-# capacitors {{a b farads} ...}}. Anything else in the subcircuit is an error.
-proc merge::read_magic {text cell} {
+# A flat extracted netlist as {ports {...} devices {{name nets model values}
+# ...} capacitors {{a b farads} ...}}, values holding w, l, the junctions, m
+# and mult. The subcircuit may be named CELL or CELL_flat. Resistors are
+# read only where resistors is set, and anything else is an error.
+proc merge::read_netlist {text cell {resistors 0}} {
     set ports {}
     set devices {}
     set capacitors {}
@@ -48,6 +50,7 @@ proc merge::read_magic {text cell} {
     regsub -all {\n\+} [string map [list \r ""] $text] " " text
     foreach line [split $text \n] {
         incr number
+
         # Magic marks some capacitors with an inline comment
         regsub {\s\$.*$} $line {} line
         set line [string trim $line]
@@ -75,11 +78,13 @@ proc merge::read_magic {text cell} {
         switch -glob -- $first {
             x* {
                 set positional {}
-                set values {}
+                set values {m 1.0 mult 1.0}
+                set named 0
                 foreach word [lrange $words 1 end] {
                     if {[regexp {^([A-Za-z_]\w*)=(\S+)$} $word -> key value]} {
                         dict set values [string tolower $key] [number $value]
-                    } elseif {[dict size $values]} {
+                        set named 1
+                    } elseif {$named} {
                         error "line $number: '$word' after the parameters"
                     } else {
                         lappend positional $word
@@ -99,7 +104,7 @@ proc merge::read_magic {text cell} {
                         error "line $number: $model has no $key"
                     }
                 }
-                lappend devices [list $nets $model $values]
+                lappend devices [list [lindex $words 0] $nets $model $values]
             }
             c* {
                 if {[llength $words] != 4} {
@@ -107,6 +112,12 @@ proc merge::read_magic {text cell} {
                 }
                 lassign $words -> a b value
                 lappend capacitors [list [net $a] [net $b] [number $value]]
+            }
+            r* {
+                if {!$resistors || [llength $words] != 4} {
+                    error "line $number: unexpected element: $line"
+                }
+                number [lindex $words 3]
             }
             default {
                 error "line $number: unexpected element: $line"
@@ -165,12 +176,15 @@ proc merge::schematic_ports {text cell} {
     error "the schematic has no subcircuit $cell"
 }
 
-# Merge parallel devices. Each group keeps the order of its first finger and
-# the sums of its junction values per terminal net.
+# Merge parallel devices. Each group keeps the drain and source order of its
+# first finger and the sums of its junction values per terminal net.
 proc merge::groups {devices} {
     set groups {}
     foreach device $devices {
-        lassign $device nets model values
+        lassign $device name nets model values
+        if {[dict get $values m] != 1 || [dict get $values mult] != 1} {
+            error "$name already has a multiplier"
+        }
         set key [group_key $model $nets [dict get $values w] [dict get $values l]]
         if {![dict exists $groups $key]} {
             dict set groups $key [dict create model $model nets $nets \
@@ -188,7 +202,9 @@ proc merge::groups {devices} {
         }
         dict set groups $key $group
     }
-    return [dict values $groups]
+
+    # Magic's order varies from run to run, so the groups are sorted
+    return [lmap key [lsort [dict keys $groups]] {dict get $groups $key}]
 }
 
 proc merge::dict_or {dictionary keys} {
@@ -266,7 +282,7 @@ proc merge::device_lines {groups schematic} {
 
 # The whole merged netlist as text
 proc merge::merged {cell magic_text schematic_text} {
-    set magic [read_magic $magic_text $cell]
+    set magic [read_netlist $magic_text $cell]
     set ports [schematic_ports $schematic_text $cell]
     foreach port $ports {
         if {[net $port] ni [dict get $magic ports]} {
@@ -291,8 +307,8 @@ proc merge::merged {cell magic_text schematic_text} {
         ".subckt $cell $ports"]
     lappend lines {*}[device_lines $groups $schematic]
     set number 0
-    dict for {pair farads} $pairs {
-        lappend lines "Cw$number [join $pair] [format %.6g $farads]"
+    foreach pair [lsort [dict keys $pairs]] {
+        lappend lines "Cw$number [join $pair] [format %.6g [dict get $pairs $pair]]"
         incr number
     }
 

@@ -83,9 +83,9 @@ test merge-hand "two fingers in opposite orientation, a shorted dummy pair and a
 } -result [join {
     "* cell, merged extraction written by extract/merge.tcl from Magic's netlist"
     ".subckt cell d g s b"
-    "XM1 d g s b sky130_fd_pr__nfet_01v8_lvt ad=5 pd=11 as=4 ps=10 w=2 l=0.5 m=2 mult=2"
     "XMD1 s b s b sky130_fd_pr__nfet_01v8_lvt ad=1.5 pd=4 as=1.5 ps=4 w=2 l=0.5 m=2 mult=2"
     "X1 d g b b sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=1 l=0.5"
+    "XM1 d g s b sky130_fd_pr__nfet_01v8_lvt ad=5 pd=11 as=4 ps=10 w=2 l=0.5 m=2 mult=2"
     "Cw0 d s 3e-15"
     "Cw1 g untied_substrate 5e-16"
     "Cw2 g x1_n 2.5e-16"

@@ -379,6 +379,78 @@ n-well past the n+ ring). A missing, garbled or empty GDS, a file with two
 top cells and a cell's GDS that holds another cell each stop the writer,
 and it then leaves no table.
 
+## Merged extraction
+
+Every cell is signed off on the project's own extraction rather than on
+signoff's, because signoff's writes one device a finger and ngspice then
+spends its time evaluating devices: the OTA's 85 schematic devices hold 301
+fingers. `make extract` runs `extract/magic.tcl` in Magic on each built GDS
+(flattened, capacitance only, as signoff extracts it) and then
+`extract/merge.tcl` on each netlist. The merge collapses devices of the same
+model, L, W and four nets, with drain and source in either order, into one
+device written with both `m=N` and `mult=N`. The kit's mismatch term divides
+by the root of `l w mult` and ngspice's `m` leaves `mult` at 1, so a device
+written with `m` alone (as Magic's own `ext2spice merge` writes it) would
+draw one threshold shift for the whole group, sqrt(N) times that of its
+fingers. Magic gives each finger its own share of the diffusion, often the
+whole of a shared node to one finger, so the merged device takes the group's
+junction area and perimeter on each net summed and divided by N. A finger
+on another net or at another size stays a device of its own.
+
+The ports follow the schematic's order, and nets keep signoff's names (an
+inner net `x1/n` becomes `x1_n`, an untied substrate `untied_substrate` with
+1 mOhm to ground). Each merged device takes the name of the first schematic
+device with the same model, nets, L and finger W, and takes its drain and
+source order, so a bench can read `@m.xdut.xmin_1...` on the extraction as on
+the schematic. A device that matches none keeps a plain number, which only
+the shorted dummies of the MIM arrays do. `signoff/prims.toml` names
+`build/merged/{cell}.spice` as every cell's `extracted`, and signoff then
+checks that it matches the schematic and holds at least half of Magic's
+capacitance. `signoff extract signoff/prims.toml -D extraction=` still
+writes signoff's own per-finger netlist.
+
+The comparison with signoff's own extraction has two parts.
+`checks/merged_extraction.tcl` reads both netlists and the schematic and
+requires the junction area and perimeter summed per net (times `m`) and the
+capacitance summed per net within 1 %, the same total W in every parallel
+group, `mult` equal to `m`, and every named device equal to its namesake
+in model, nets, L and total W. `tests/merged_extraction.test` runs it on
+every variant that the OTA places. `checks/extraction_sim.tcl` simulates the
+OTA's input pair and its cascoded load on both netlists at tt, 27 C, 1.2 V:
+the current of every source with no mismatch within 0.1 % (below 1 pA the
+floor rules), and the sigma of 100 mismatch samples within 25 %. The samples
+are 100 copies of the cell in one deck, each copy with its own bias, so each
+kit instance draws its own shift in one run. The 25 % is about 3.5
+standard errors of a sigma from 100 samples, and still tells a factor of 2.
+
+| Comparison | Per finger | Merged |
+|---|---|---|
+| pair, devices | 40 | 3 |
+| pair, drain currents | 1.000033 uA | 1.000033 uA |
+| pair, offset sigma of 100 samples | 0.8635 mV | 0.8656 mV |
+| pair, offset sigma by Pelgrom | 0.8627 mV | |
+| pair, offset sigma, merged with `m` alone | | 3.4625 mV |
+| load, devices | 28 | 6 |
+| load, output current | 8.000502 uA | 8.000502 uA |
+| load, copy error sigma of 100 samples | 3.554 % | 3.596 % |
+| junction sums per net, worst of the 24 variants | | 0.0003 % |
+| capacitance per net, worst of the 24 variants | | 0.0000 % |
+
+The figures come from `tclsh tests/merged_extraction.test` and `tclsh
+tests/extraction_sim.test` at commit 4e67d00.
+
+The leakage into the pair's bulk differs by 0.13 % (65.52 against 65.44 pA)
+and the load's by 0.34 %, under the 1 pA floor. It follows how Magic spreads
+the junctions over the fingers, and it is gone when the per-finger netlist's
+dummies are given even shares. The mismatch decks use seed 1; seed 11,
+tried first, gave 0.793 against 0.946 mV (+19 %), still within 25 %.
+
+The planted merges `tests/faults/merge_no_mult.patch` (no `mult`) and
+`tests/faults/merge_first_finger.patch` (one finger's junction values times
+N, which put 330.6 um2 of junction on the pair's `s` against 68.15) fail
+the comparison, and so do a device named after the other side of the pair,
+a finger moved onto the other drain, and a missing or garbled netlist.
+
 ## Characterisation of the pairs
 
 Every pair variant sits in one testbench, `xschem/tb_dp.sch`, each pair with
