@@ -181,7 +181,7 @@ test copy-ratio-no-ammeter "OTA load mirror's output ammeter renamed" -body {
 
 test copy-ratio-false-root "cascoded load mirror started on its false root" -body {
     set figures [run_bench mirror {
-        ".nodeset v(in_p_w6p4_l1p5_cas)={vdd - 0.55}" ".nodeset v(in_p_w6p4_l1p5_cas)=-5"
+        ".nodeset v(in_p_w6p4_l1p5_cas)={vdd - 0.85}" ".nodeset v(in_p_w6p4_l1p5_cas)=-5"
     } ""]
     puts "copy-ratio-false-root: $figures"
     list [expr {[dict get $figures vgs_p_w6p4_l1p5_cas_mv] > 1200}] \
@@ -320,7 +320,7 @@ foreach {name replacements} {
 }
 
 test rout-false-root "cascoded diode started on its false root" -body {
-    set figures [run_bench rout {".nodeset v(in_cas)={vdd - 0.55}" ".nodeset v(in_cas)=-5"} ""]
+    set figures [run_bench rout {".nodeset v(in_cas)={vdd - 0.85}" ".nodeset v(in_cas)=-5"} ""]
     puts "rout-false-root: $figures"
     list [expr {[dict get $figures vsg_p_cas_mv] > 1200}] \
         [dict exists $figures rout_p_cas_mohm] [dict exists $figures rout_p_mohm]

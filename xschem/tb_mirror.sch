@@ -531,16 +531,29 @@ XMRC_p_gate_w4p8_cas in_p_gate_w4p8_cas 0 mid_p_gate_w4p8_cas vdd sky130_fd_pr__
 XMRL_p_gate_w4p8_cas mid_p_gate_w4p8_cas in_p_gate_w4p8_cas vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.8 L=1.5
 "}
 C {code_shown.sym} -420 320 0 0 {name=control only_toplevel=true value="
-* Newton can settle a servoed cascoded diode on a false root with in far
-* beyond the rails, so in starts near its real level and each cascoded
-* ratio is printed only when its diode voltage lies between 0 and VDD.
-.nodeset v(in_p_w6p4_l1p5_cas)=\{vdd - 0.55\}
-.nodeset v(in_n_w18_l3_cas)=0.5
-.nodeset v(in_p_w9p6_l1p5_cas)=\{vdd - 0.55\}
-.nodeset v(in_n_w18_l3_cas20)=0.5
-* Without a start for the replica stack Newton fails and falls back to
-* source stepping, which moves the diodes above off their starts.
-.nodeset v(in_p_gate_w4p8_cas)=\{vdd - 0.5\}
+* Each servoed stack starts on its strong side, so that Newton comes down
+* to the bias instead of circling: the diode above the largest VGS it
+* needs, the midpoints at the target and the cascodes fully on. A native
+* midpoint starts 50 uV under its target, which starts its servo at 0.5 V.
+* A weak start can also settle a PMOS diode on a false root far below
+* ground, so each cascoded ratio is printed only when its diode voltage
+* lies between 0 and VDD.
+
+* PMOS loads, diodes up to 825 mV
+.nodeset v(in_p_w6p4_l1p5_cas)=\{vdd - 0.85\} v(in_mid_p_w6p4_l1p5_cas)=\{vdd - 0.17\} v(out1_mid_p_w6p4_l1p5_cas)=\{vdd - 0.17\}
+.nodeset v(in_p_w9p6_l1p5_cas)=\{vdd - 0.85\} v(in_mid_p_w9p6_l1p5_cas)=\{vdd - 0.17\} v(out1_mid_p_w9p6_l1p5_cas)=\{vdd - 0.17\}
+
+* native-cascoded mirrors, diodes up to 597 mV
+.nodeset v(in_n_w18_l3_cas)=0.65 v(in_mid_n_w18_l3_cas)=0.13995 v(out1_mid_n_w18_l3_cas)=0.14
+.nodeset v(in_n_w18_l3_cas20)=0.65 v(in_mid_n_w18_l3_cas20)=0.13995 v(out1_mid_n_w18_l3_cas20)=0.14
+
+* replica stack, up to 803 mV
+.nodeset v(in_p_gate_w4p8_cas)=\{vdd - 0.85\}
+
+* At the default reltol each servoed cascode gate ends up to 1 mV from
+* its solution, depending on Newton's path, and the printed cascode
+* gate-source voltages move with it.
+.option reltol=1e-4
 .control
 op
 let ratio_p_w6p4_l1p5 = i(Vout1_p_w6p4_l1p5) / 2e-6

@@ -101,10 +101,21 @@ C {lab_pin.sym} 1400 880 0 1 {name=p70 lab=0}
 C {lab_pin.sym} 1360 830 0 0 {name=p71 lab=in_n}
 C {lab_pin.sym} 1360 870 0 0 {name=p72 lab=0}
 C {code_shown.sym} -420 350 0 0 {name=control only_toplevel=true value="
-* Newton can settle the servoed diode on a false root with in far below
-* ground, so in starts near its real level and a figure is printed only
-* when the diode's VSG lies between 0 and VDD.
-.nodeset v(in_cas)=\{vdd - 0.55\} v(in_low)=\{vdd - 0.55\} v(in_n)=0.5
+* Each servoed stack starts on its strong side, so that Newton comes down
+* to the bias instead of circling: the diode above the largest VGS it
+* needs (821 mV PMOS, 596 mV NMOS), the midpoints at the target and the
+* cascodes fully on. The native midpoint starts 50 uV under its target,
+* which starts its servo at 0.5 V. A weak start can also settle a PMOS
+* diode on a false root far below ground, so a figure is printed only when
+* the diode's VSG lies between 0 and VDD.
+.nodeset v(in_cas)=\{vdd - 0.85\} v(in_mid_cas)=\{vdd - 0.23\} v(out1_mid_cas)=\{vdd - 0.23\}
+.nodeset v(in_low)=\{vdd - 0.85\} v(in_mid_low)=\{vdd - 0.17\} v(out1_mid_low)=\{vdd - 0.17\}
+.nodeset v(in_n)=0.65 v(in_mid_n)=0.20995 v(out1_mid_n)=0.21
+
+* At the default reltol each servoed cascode gate ends up to 1 mV from
+* its solution, depending on Newton's path, which moves the output
+* resistances by up to 0.3 %.
+.option reltol=1e-4
 .control
 op
 let icopy_p_cas_ua = i(Vout_cas) * 1e6

@@ -742,10 +742,26 @@ resistance, which has a bench of its own.
 Note that a servoed diode has a second operating point. In a first version
 of the bench Newton settled the PMOS diode at tt, -40 C with `in` at
 -82 V, where the model still gave the units their 2 uA, and the ratio
-still read 4. Both benches therefore start `in` near its real level with
-`.nodeset` and print a cascoded figure only when the diode voltage lies
-between 0 and VDD. The `false-root` tests start each bench on that root and
-require the figure to be missing.
+still read 4. Both benches therefore print a cascoded figure only when the
+diode voltage lies between 0 and VDD, and the `false-root` tests start each
+bench on that root and require the figure to be missing.
+
+Both benches also start each servoed stack on its strong side with
+`.nodeset`: the diode above the largest VGS that it needs (VDD - 0.85 V for
+the PMOS diodes, 0.65 V for the NMOS ones), the cascode midpoints at their
+target and the cascodes fully on. A native midpoint starts 50 uV under its
+target, which starts its servo at 0.5 V. From the older starts (the diode
+at VDD - 0.55 V or 0.5 V) Newton circled and fell back to gmin stepping at
+most crossings, and on the merged extraction at 7 of 45 crossings every
+fallback failed and the transient fallback left the servos unsettled
+(`copy_n_w18_l3_cas` read 0.65). With the new starts the first operating
+point converges by Newton in at most 18 iterations on both extractions.
+The decks also set `reltol=1e-4`, because at the default a servoed cascode
+gate stopped up to 1 mV from its solution depending on Newton's path. On
+signoff's per-finger extraction no printed figure moved by more than the
+smaller of 0.5 % and 5 % of its distance to its row's limit, the largest
+being `vgs_casc_p_w9p6_l1p5_cas_mv` at ff, 125 C, 1.1 V (119.49 to 118.94
+mV, the value of the old deck at reltol 1e-7).
 
 ### Output resistance
 
