@@ -232,8 +232,8 @@ proc merge::format_value {value} {
 }
 
 # Device lines, named after the schematic where a group matches one. A
-# transistor takes its namesake's drain and source order, and a drain equal
-# to its source gets all of the group's junction on both.
+# transistor takes its namesake's drain and source order, and where drain
+# and source are one net the group's junction is split between the two.
 proc merge::device_lines {groups schematic} {
     set taken {}
     foreach device $schematic {
