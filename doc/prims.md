@@ -445,6 +445,18 @@ the junctions over the fingers, and it is gone when the per-finger netlist's
 dummies are given even shares. The mismatch decks use seed 1; seed 11,
 tried first, gave 0.793 against 0.946 mV (+19 %), still within 25 %.
 
+On the merged extraction every row that draws no mismatch reads within
+0.01 % of its value on signoff's per-finger extraction, and the switch rows
+to the last printed digit. The mismatch rows draw other samples, because a
+merged device draws one threshold shift where its fingers drew one each, so
+their 3 sigma of 30 samples moved by 2 to 30 %. Two of them now miss and
+are listed in `signoff/pending` (`offset_p_w6_l1p5` at 6.18 against 6 mV,
+`offset_n_w0p42_l8` at 17.59 against 16.5 mV). Pinned to two cores, the
+primitives' whole sign-off took 1397 s on the per-finger extraction
+(`signoff run signoff/prims.toml -j 2` at 7b01f70) and 161 s on the merged
+one (the same at 6580e0c), of which the benches took 110 s and the faults
+50 s.
+
 The planted merges `tests/faults/merge_no_mult.patch` (no `mult`) and
 `tests/faults/merge_first_finger.patch` (one finger's junction values times
 N, which put 330.6 um2 of junction on the pair's `s` against 68.15) fail
