@@ -2,6 +2,8 @@
 #
 # usage: tclsh checks/extraction_sim.tcl ?--run DIR? ?--jobs N? CELL REFERENCE CANDIDATE
 
+source [file join [file dirname [file normalize [info script]]] .. extract merge.tcl]
+
 namespace eval extraction_sim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable vdd 1.2
@@ -113,25 +115,6 @@ proc extraction_sim::read_netlist {path} {
     set text [read $file]
     close $file
     return $text
-}
-
-# Ports of the subcircuit cell in a netlist's text
-proc extraction_sim::ports {text cell} {
-    regsub -all {\n\+} [string map [list \r ""] $text] " " text
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
-            set ports {}
-            foreach word [lrange $words 2 end] {
-                if {[string first = $word] >= 0} {
-                    break
-                }
-                lappend ports $word
-            }
-            return $ports
-        }
-    }
-    error "no .subckt $cell"
 }
 
 # The cell's ports must be the ones its bias drives, in any order
@@ -340,7 +323,7 @@ proc extraction_sim::compare {cell reference candidate run jobs} {
     dict for {role path} $netlists {
         if {[catch {
             set text [read_netlist $path]
-            set found [ports $text $cell]
+            set found [merge::schematic_ports $text $cell]
             check_ports $cell $found
         } message]} {
             puts "FAIL $role netlist: $message"

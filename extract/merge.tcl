@@ -165,15 +165,24 @@ proc merge::schematic_devices {text} {
     return $result
 }
 
+# Ports of the subcircuit cell, over continuation lines and without its
+# parameters
 proc merge::schematic_ports {text cell} {
     regsub -all {\n\+} [string map [list \r ""] $text] " " text
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
-            return [lrange $words 2 end]
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                lappend ports $word
+            }
+            return $ports
         }
     }
-    error "the schematic has no subcircuit $cell"
+    error "no .subckt $cell"
 }
 
 # Merge parallel devices. Each group keeps the drain and source order of its

@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests bench_run.tcl]
 source [file join $root checks extraction_sim.tcl]
+source [file join $root tests extraction_run.tcl]
 set work [makeDirectory extraction_sim_[pid]]
 set cases [file join $root tests cases extraction_sim]
 set script [file join $root checks extraction_sim.tcl]
@@ -22,9 +23,7 @@ proc write_file {path text} {
 
 # signoff's own per-finger extraction of the two cells, once for all tests
 set per_finger_folder [file join $work per_finger]
-set extract_status [catch {
-    exec sh -c "cd $root && signoff extract signoff/prims.toml -D extraction= --to $per_finger_folder $pair $mirror" 2>@1
-} extract_log]
+lassign [per_finger_extract $root $per_finger_folder [list $pair $mirror]] extract_status extract_log
 
 proc per_finger {cell} {
     set path [file join $::per_finger_folder $cell.spice]
@@ -36,20 +35,6 @@ proc per_finger {cell} {
 
 proc merged {cell} {
     return [file join $::root build merged $cell.spice]
-}
-
-# The merge of a copy of extract/ with a planted patch
-proc patched_merge {patch cell} {
-    set dir [file join $::work [file rootname [file tail $patch]]]
-    file delete -force $dir
-    file mkdir $dir
-    file copy [file join $::root extract] [file join $::root checks] [file join $::root prims] $dir
-    exec patch -d $dir -p1 -s -i [file join $::root tests faults $patch]
-    set path [file join $dir $cell.spice]
-    exec tclsh [file join $dir extract merge.tcl] $cell \
-        [file join $::root build merged magic $cell.magic.spice] \
-        [file join $::root build spice $cell.spice] $path
-    return $path
 }
 
 # A netlist written into the work folder
@@ -159,7 +144,7 @@ test figures-error "an error in ngspice's output fails even with the figures pri
 } -result {1 {ngspice: Formula() error.} 1 {ngspice: op simulation(s) aborted}}
 
 test ports-read "ports of the subcircuit over a continuation line, without parameters" -body {
-    extraction_sim::ports "* x\n.subckt other a b\n.ends\n.SUBCKT cell a b\n+ c d w=1\n.ends cell\n" cell
+    merge::schematic_ports "* x\n.subckt other a b\n.ends\n.SUBCKT cell a b\n+ c d w=1\n.ends cell\n" cell
 } -result {a b c d}
 
 # Netlists the check refuses before any simulation
@@ -232,7 +217,7 @@ test pair-pelgrom "the per-finger pair's offset sigma against Pelgrom" -body {
 # Without mult each merged device draws once for its whole W, so the
 # offset sigma is sqrt(16) = 4 times the per-finger one; the currents hold.
 test pair-no-mult "the merge planted to write m without mult fails on sigma" -body {
-    set path [patched_merge merge_no_mult.patch $pair]
+    set path [patched_merge $root $work merge_no_mult.patch $pair]
     lassign [check pair_no_mult $pair [per_finger $pair] $path] code output
     puts $output
     lassign [sigmas $output] reference candidate

@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root checks merged_extraction.tcl]
+source [file join $root tests extraction_run.tcl]
 set work [makeDirectory merged_extraction]
 set cases [file join $root tests cases merge]
 
@@ -36,9 +37,7 @@ proc ota_variants {} {
 
 # signoff's own per-finger extraction, once for all tests
 set per_finger [file join $work per_finger]
-set extract_status [catch {
-    exec sh -c "cd $root && signoff extract signoff/prims.toml -D extraction= --to $per_finger [ota_variants]" 2>@1
-} extract_log]
+lassign [per_finger_extract $root $per_finger [ota_variants]] extract_status extract_log
 
 proc built {folder cell} {
     return [read_file [file join $::root build $folder $cell.spice]]
@@ -57,22 +56,6 @@ proc findings {cell merged {reference ""}} {
         return "cannot compare: $result"
     }
     return [lindex $result 1]
-}
-
-# The merge of a copy of extract/ with a planted patch, on Magic's netlist of
-# the cell
-proc patched_merge {patch cell {magic ""}} {
-    set dir [file join $::work [file rootname [file tail $patch]]]
-    file delete -force $dir
-    file mkdir $dir
-    file copy [file join $::root extract] [file join $::root checks] [file join $::root prims] $dir
-    exec patch -d $dir -p1 -s -i $patch
-    if {$magic eq ""} {
-        set magic [file join $::root build merged magic $cell.magic.spice]
-    }
-    exec tclsh [file join $dir extract merge.tcl] $cell $magic \
-        [file join $::root build spice $cell.spice] [file join $dir $cell.spice]
-    return [read_file [file join $dir $cell.spice]]
 }
 
 # Merge
@@ -144,18 +127,18 @@ test merged-pair-figures "the pair's 40 fingers become three devices with the pe
 
 test merged-no-mult "a merge that writes m without mult fails" -body {
     set cell diffpair_n_w5_l1_nf16
-    findings $cell [patched_merge [file join $root tests faults merge_no_mult.patch] $cell]
+    findings $cell [read_file [patched_merge $root $work merge_no_mult.patch $cell]]
 } -result {{XMA1: m=16 with mult=1} {XMB1: m=16 with mult=1} {XMD1: m=8 with mult=1}}
 
 test merged-first-finger "a merge that writes one finger's junction values times N fails" -body {
     set cell diffpair_n_w5_l1_nf16
-    set found [findings $cell [patched_merge [file join $root tests faults merge_first_finger.patch] $cell]]
+    set found [findings $cell [read_file [patched_merge $root $work merge_first_finger.patch $cell]]]
     list [llength $found] [lindex $found 0]
 } -result {2 {junction area on s: 330.6 against 68.15 per finger}}
 
 test merged-first-finger-load "the same planted merge fails on the cascoded load" -body {
     set cell mirror_p_1to4_w9p6_l1p5_cas
-    set found [findings $cell [patched_merge [file join $root tests faults merge_first_finger.patch] $cell]]
+    set found [findings $cell [read_file [patched_merge $root $work merge_first_finger.patch $cell]]]
     expr {[llength $found] > 0}
 } -result 1
 
