@@ -308,6 +308,17 @@ proc extraction_sim::sigma {values} {
     return [expr {sqrt($sum / ($count - 1))}]
 }
 
+# Count a comparison as passed, or print its reason and count it failed
+proc extraction_sim::tally {what reason passed_name failed_name} {
+    upvar 1 $passed_name passed $failed_name failed
+    if {$reason eq ""} {
+        incr passed
+        return
+    }
+    puts "FAIL $what: $reason"
+    incr failed
+}
+
 # The whole comparison
 
 # Prints every figure and every failure; returns {passed failed}
@@ -394,13 +405,7 @@ proc extraction_sim::compare {cell reference candidate run jobs} {
                 lappend values [dict get $found $role dc i($source)]
             }
             puts [format "current %s reference = %.7g candidate = %.7g" $source {*}$values]
-            set reason [compare_current {*}$values]
-            if {$reason ne ""} {
-                puts "FAIL current $source: $reason"
-                incr failed
-            } else {
-                incr passed
-            }
+            tally "current $source" [compare_current {*}$values] passed failed
         }
     }
 
@@ -412,13 +417,7 @@ proc extraction_sim::compare {cell reference candidate run jobs} {
         }
         puts "mismatch: [dict get [bias $cell "" dc] meaning], $samples samples, seed $seed"
         puts [format "sigma reference = %.5g candidate = %.5g" {*}$sigmas]
-        set reason [compare_sigma {*}$sigmas]
-        if {$reason ne ""} {
-            puts "FAIL sigma: $reason"
-            incr failed
-        } else {
-            incr passed
-        }
+        tally sigma [compare_sigma {*}$sigmas] passed failed
     }
     return [list $passed $failed]
 }
