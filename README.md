@@ -30,6 +30,9 @@ entered there, including its three-phase switch matrix and the gates' own
 bias leg `vcg`. Its benches are the `xschem/tb_*.sch` testbenches that
 `signoff/chopper_ota.toml` names: the static benches hold `phi1` high, and
 `tb_chop.sch` runs the paper's injection test in its short form.
+The block takes 1 uA into `ibias` from a source on `vdd`.
+`inj_pair`, `inj_mirror` and `tail` reach inner nodes for the injection test
+and are left unconnected in use, as in the static benches.
 `doc/design_review.rst` records the sizing. Every one of its 85 devices is a
 unit of a shipped variant at the same size, which the device map
 `blocks/chopper_ota/devices.tcl` names and `checks/device_map.tcl` checks
